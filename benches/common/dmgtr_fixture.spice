@@ -1,0 +1,26 @@
+* BALUN STAND-IN
+* Two tones per side at half the differential level that the balun delivers, through 50 ohm per side.
+.param acode=0 gcode=13 side_amplitude=35.5m second_amplitude=35.5m f1=500e6 f2=505e6 common=0
+Vtone1_p drive_p tone_p dc 0 ac 0.5 sin(0 {side_amplitude} {f1})
+Vtone2_p tone_p bias_in dc 0 sin(0 {second_amplitude} {f2})
+Vtone1_n drive_n tone_n dc 0 ac 0.5 {180*(1-common)} sin(0 {-side_amplitude} {f1})
+Vtone2_n tone_n bias_in dc 0 sin(0 {-second_amplitude} {f2})
+Vbias_in bias_in 0 {vdd-0.2}
+Rdrive_p drive_p INP 50
+Rdrive_n drive_n INN 50
+
+* CODE DRIVERS
+.include codes.spice
+
+* STAGE WITH ITS OWN BIAS, CONTROL AND LOAD
+Xbias VDD 0 ib_bal ib_dmg ib_buf ib_dac bias
+XMbalun_bias ib_bal ib_bal 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xdmgtr VDD 0 INP INN DMGP DMGN vaux t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 ib_dmg dmgtr
+Xobuf VDD 0 DMGP DMGN OUTP OUTN ib_buf obuf
+Xauxdac VDD 0 A0 A1 A2 A3 A4 ib_dac vaux auxdac
+Xgdec VDD 0 G0 G1 G2 G3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 gdec
+
+* MIXER LOAD
+Rmixer OUTP OUTN 1k
+Cmixer_p OUTP 0 0.5p
+Cmixer_n OUTN 0 0.5p
