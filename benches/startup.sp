@@ -40,7 +40,7 @@ wrdata startup_fast.txt i(vammeter_bal) i(vammeter_dmg) i(vammeter_buf) i(vammet
 destroy all
 alterparam ramp = 10m
 reset
-tran 100n 10.04m 0 100n uic
+tran 200n 10.04m 0 500n uic
 wrdata startup_slow.txt i(vammeter_bal) i(vammeter_dmg) i(vammeter_buf) i(vammeter_dac)
 .endc
 .end

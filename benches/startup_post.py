@@ -6,6 +6,8 @@ import sys
 from codgm3 import bench, measure, tones
 
 RAMPS = {"fast": 1e-6, "slow": 10e-3}
+# A live reference carries tens of microamperes in every line.
+LEAST = 1e-6
 
 
 def main():
@@ -18,7 +20,7 @@ def main():
     times = {}
     for label, ramp in RAMPS.items():
         time, currents = tones.read_trace(folder / f"startup_{label}.txt")
-        times[label] = measure.settling_time(time, currents, reference, ramp_end=ramp)
+        times[label] = measure.settling_time(time, currents, reference, ramp_end=ramp, least=LEAST)
         print(f"{label} ramp of {ramp * 1e6:g} us: settled {times[label] * 1e6:.3f} us after its end")
     bench.figure("settle_us", max(times.values()) * 1e6)
 

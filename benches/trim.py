@@ -21,7 +21,7 @@ def main():
     for scan_code in range(bench.AUX_CODES):
         iip3[scan_code] = tones.fixture_two_tone(
             environment, *trim.CONFIRM_PAIR, scan_code, f"scan_{scan_code}", settle=trim.CONFIRM_SETTLE,
-            window=trim.CONFIRM_WINDOW, grid=5e6)["iip3_dbm"]
+            window=trim.CONFIRM_WINDOW, grid=trim.CONFIRM_GRID)["iip3_dbm"]
     improvement = {scan_code: iip3[scan_code] - iip3[0] for scan_code in iip3}
     print("improvement by code: " + ", ".join(f"{c}:{improvement[c]:.1f}" for c in improvement))
     window = longest_run([c for c in improvement if improvement[c] >= GOOD_DB])

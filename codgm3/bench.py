@@ -16,16 +16,17 @@ AUX_CODES = 32
 class Environment:
     """What signoff hands a command bench: header, netlist and run folder."""
 
-    def __init__(self):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    def __init__(self, header=None, netlist=None, folder=None, corner=None, temp=None, vdd=None):
+        names = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": folder}
+        missing = [name for name, given in names.items() if given is None and not os.environ.get(name)]
         if missing:
             raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
-        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        self.corner = os.environ.get("SIGNOFF_CORNER", "")
-        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        self.header = pathlib.Path(header or os.environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(netlist or os.environ["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(folder or os.environ["SIGNOFF_DIR"])
+        self.corner = corner or os.environ.get("SIGNOFF_CORNER", "")
+        self.temp = float(temp if temp is not None else os.environ.get("SIGNOFF_TEMP", "27"))
+        self.vdd = float(vdd if vdd is not None else os.environ.get("SIGNOFF_VDD", "1.8"))
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SystemExit(f"{path} is missing")
@@ -40,7 +41,10 @@ def models(environment, typical=False):
 
 
 def board(environment, typical=False):
-    return models(environment, typical) + f".include {TOP}\n.include {COMMON / 'board.spice'}\n"
+    """The whole amplifier on its board, with the source resistor at 290 K."""
+    temp = 27.0 if typical else environment.temp
+    return (models(environment, typical) + f".include {TOP}\n.include {COMMON / 'board.spice'}\n"
+            f".param source_dtemp={16.85 - temp:g}\n")
 
 
 def dmgtr_fixture(environment, typical=False):

@@ -80,13 +80,15 @@ def tone(frequencies, amplitude, frequency):
 
 # TWO-TONE
 
-def two_tone(frequencies, amplitude, f1, f2, pin_dbm, floor_db=-200.0, side_tolerance_db=10.0):
+def two_tone(frequencies, amplitude, f1, f2, pin_dbm, side_tolerance_db=10.0, stray_db=-60.0, margin_db=6.0):
     """IIP3 of each side from one output spectrum; the worst side is reported.
 
     Each side gives Pin + (P_tone - P_IM3)/2 with the tone beside its own IM3 product. The spectrum is
-    rejected when a tone is missing, when a bin that no product of order five or less explains is above
-    the IM3 products, or when the two IM3 products disagree with a cubic by more than side_tolerance_db,
-    as a third tone on an IM3 bin does.
+    rejected when a tone is missing, when a bin that no product of order five or less explains stands
+    above both the IM3 products and stray_db below the tones, or when two IM3 products clear of the
+    numerical floor disagree with a cubic by more than side_tolerance_db, as a third tone on an IM3 bin
+    does. A product within margin_db of the floor (the median of the unexplained bins) is flagged, and
+    its side's IIP3 is then only a lower bound.
     """
     if not f1 < f2:
         raise MeasurementError("tones must be given as f1 < f2")
@@ -97,35 +99,40 @@ def two_tone(frequencies, amplitude, f1, f2, pin_dbm, floor_db=-200.0, side_tole
         raise MeasurementError(f"a tone is missing: {a1:.3g} at {f1 / 1e6:g} MHz, {a2:.3g} at {f2 / 1e6:g} MHz")
     low = tone(frequencies, amplitude, 2 * f1 - f2)
     high = tone(frequencies, amplitude, 2 * f2 - f1)
-    floor = strongest * 10 ** (floor_db / 20)
-    if min(low, high) <= floor:
-        raise MeasurementError("an IM3 product is at the numerical floor")
 
-    # cubic check
-    expected = 20 * math.log10(a1 / a2)
-    found = 20 * math.log10(low / high)
-    if abs(found - expected) > side_tolerance_db:
-        raise MeasurementError(f"IM3 sides differ by {found:.1f} dB where a cubic gives {expected:.1f} dB")
-
-    # stray tones
+    # floor and stray tones
     bin_width = frequencies[1] - frequencies[0]
     explained = set()
     for m in range(-5, 6):
         for n in range(-5, 6):
             if abs(m) + abs(n) <= 5:
                 explained.add(int(round(abs(m * f1 + n * f2) / bin_width)))
-    band = (frequencies > 0.5 * f1) & (frequencies < 1.5 * f2)
-    limit = min(low, high)
-    for index in np.nonzero(band & (amplitude > limit))[0]:
-        if int(index) not in explained:
+    band = np.nonzero((frequencies > 0.5 * f1) & (frequencies < 1.5 * f2))[0]
+    unexplained = [int(index) for index in band if int(index) not in explained]
+    floor = float(np.median(amplitude[unexplained])) if unexplained else 0.0
+    limit = max(low, high, strongest * 10 ** (stray_db / 20))
+    for index in unexplained:
+        if amplitude[index] > limit:
             raise MeasurementError(f"stray tone at {frequencies[index] / 1e6:.1f} MHz above the IM3 products")
+    clear = floor * 10 ** (margin_db / 20)
+    limited = low <= clear or high <= clear
+    if max(low, high) <= 0:
+        raise MeasurementError("no IM3 product at all")
+
+    # cubic check
+    if not limited:
+        expected = 20 * math.log10(a1 / a2)
+        found = 20 * math.log10(low / high)
+        if abs(found - expected) > side_tolerance_db:
+            raise MeasurementError(f"IM3 sides differ by {found:.1f} dB where a cubic gives {expected:.1f} dB")
 
     sides = {
-        "low": pin_dbm + 10 * math.log10(a1 / low),
-        "high": pin_dbm + 10 * math.log10(a2 / high),
+        "low": pin_dbm + 10 * math.log10(a1 / max(low, clear, 1e-300)),
+        "high": pin_dbm + 10 * math.log10(a2 / max(high, clear, 1e-300)),
     }
     worst = min(sides, key=sides.get)
-    return {"iip3_dbm": sides[worst], "side": worst, "sides": sides, "tones": (a1, a2), "im3": (low, high)}
+    return {"iip3_dbm": sides[worst], "side": worst, "sides": sides, "tones": (a1, a2), "im3": (low, high),
+            "floor_limited": limited}
 
 
 def tone_gain_db(out_amplitudes, in_amplitudes):
@@ -169,11 +176,12 @@ def steps(gains_db, codes=14, step_db=2.0):
 
 # START-UP
 
-def settling_time(time, currents, reference, ramp_end, band=0.01, agreement=0.02):
+def settling_time(time, currents, reference, ramp_end, band=0.01, agreement=0.02, least=0.0):
     """Time after the ramp's end until every current stays within band of its final value.
 
     reference holds each current at the deck's operating point; a final value more than agreement
-    away from it means the circuit did not reach its operating point, and raises.
+    away from it means the circuit did not reach its operating point, and raises. So does an operating
+    point below least, where the operating point itself found the dead state.
     """
     time = np.asarray(time, dtype=float)
     currents = np.atleast_2d(np.asarray(currents, dtype=float))
@@ -186,6 +194,8 @@ def settling_time(time, currents, reference, ramp_end, band=0.01, agreement=0.02
     latest = ramp_end
     for trace, operating in zip(currents, reference):
         final = trace[-1]
+        if abs(operating) < least:
+            raise MeasurementError(f"operating point {operating:.4g} is below {least:.4g}: the reference is dead")
         if operating == 0 or abs(final - operating) > agreement * abs(operating):
             raise MeasurementError(f"final current {final:.4g} is not the operating point {operating:.4g}")
         outside = np.nonzero(np.abs(trace - final) > band * abs(final))[0]

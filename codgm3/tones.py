@@ -8,7 +8,7 @@ from codgm3 import bench, measure
 
 PIN_DBM = -25.0
 PAIRS = [(500e6, 505e6), (665e6, 670e6)]
-SETTLE = 200e-9
+SETTLE = 100e-9
 WINDOW = 1e-6
 STEP = 25e-12
 

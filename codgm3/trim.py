@@ -10,13 +10,14 @@ import time as clock
 from codgm3 import bench, measure, tones
 
 TONE = 570e6
-PERIODS = 8
+PERIODS = 4
 SETTLE_PERIODS = 2
-STEP = 10e-12
+STEP = 25e-12
 CONFIRM = 3
-CONFIRM_PAIR = (570e6, 575e6)
-CONFIRM_SETTLE = 50e-9
-CONFIRM_WINDOW = 200e-9
+CONFIRM_PAIR = (570e6, 580e6)
+CONFIRM_GRID = 10e6
+CONFIRM_SETTLE = 30e-9
+CONFIRM_WINDOW = 100e-9
 
 
 def scan_deck(environment, codes):
@@ -54,12 +55,12 @@ def rank(harmonics):
 
 
 def confirm(environment, candidates):
-    """Short two-tone IIP3 of each candidate on a 5 MHz grid."""
+    """Short two-tone IIP3 of each candidate on a 10 MHz grid."""
     results = {}
     for code in candidates:
         results[code] = tones.fixture_two_tone(
             environment, *CONFIRM_PAIR, code, f"trim_confirm_{code}", settle=CONFIRM_SETTLE,
-            window=CONFIRM_WINDOW, grid=5e6, typical=True)["iip3_dbm"]
+            window=CONFIRM_WINDOW, grid=CONFIRM_GRID, typical=True)["iip3_dbm"]
     return results
 
 

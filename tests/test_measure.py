@@ -232,6 +232,13 @@ def test_dead_reference_fails():
         measure.settling_time(time, [leakage], [50e-6], ramp_end=1e-6)
 
 
+def test_dead_operating_point_fails_even_when_matched():
+    time = np.linspace(0, 20e-6, 2001)
+    leakage = np.full(time.size, 1e-12)
+    with pytest.raises(MeasurementError, match="dead"):
+        measure.settling_time(time, [leakage], [1e-12], ramp_end=1e-6, least=1e-6)
+
+
 # STABILITY
 
 def test_mu_of_known_two_ports():

@@ -1,7 +1,8 @@
 * BOARD
-* The source resistor stays at 290 K at every corner for .noise, because an instance temp= reads 27 K
-* hot in ngspice 45.
-Rsource emf rfin_board 50 dtemp={16.85-temp}
+* Command benches set source_dtemp to 16.85 C less the circuit temperature, so the source resistor is at
+* 290 K. An instance temp= reads 27 K hot in ngspice 45.
+.param source_dtemp=0
+Rsource emf rfin_board 50 dtemp={source_dtemp}
 Ccouple rfin_board RFIN 1n
 Cpad RFIN 0 0.3p
 

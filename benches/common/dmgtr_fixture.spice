@@ -12,13 +12,15 @@ Rdrive_n drive_n INN 50
 * CODE DRIVERS
 .include codes.spice
 
-* STAGE WITH ITS OWN BIAS, CONTROL AND LOAD
+* STAGE AT MAXIMUM GAIN WITH ITS OWN BIAS, CONTROL AND LOAD
+* The gain lines are held low by a bench source, because the decoder is static here and its cells would
+* triple the CPU time of every trim.
+Vlines_low lines_low 0 0
 Xbias VDD 0 ib_bal ib_dmg ib_buf ib_dac bias
 XMbalun_bias ib_bal ib_bal 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xdmgtr VDD 0 INP INN DMGP DMGN vaux t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 ib_dmg dmgtr
+Xdmgtr VDD 0 INP INN DMGP DMGN vaux lines_low lines_low lines_low lines_low lines_low lines_low lines_low lines_low lines_low lines_low lines_low lines_low lines_low ib_dmg dmgtr
 Xobuf VDD 0 DMGP DMGN OUTP OUTN ib_buf obuf
 Xauxdac VDD 0 A0 A1 A2 A3 A4 ib_dac vaux auxdac
-Xgdec VDD 0 G0 G1 G2 G3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 gdec
 
 * MIXER LOAD
 Rmixer OUTP OUTN 1k
