@@ -8,12 +8,17 @@ from codgm3 import kit
 
 DECKS = pathlib.Path("benches/dc")
 CELLS = pathlib.Path("cells")
+DECODER = [kit.PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+           pathlib.Path("build/gdec/gdec.spice"), pathlib.Path("top/codgm3.spice")]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
 def deck(path, corner):
     title, _, fixture = path.read_text().partition("\n")
-    cells = "".join(f".include {cell.resolve()}\n" for cell in sorted(CELLS.glob("*.spice")))
+    for path in DECODER:
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing; run make gdec")
+    cells = "".join(f".include {cell.resolve()}\n" for cell in [*sorted(CELLS.glob("*.spice")), *DECODER])
     return f"{title}\n{kit.header(corner)}{cells}{fixture}"
 
 

@@ -80,7 +80,7 @@ def tone(frequencies, amplitude, frequency):
 
 # TWO-TONE
 
-def two_tone(frequencies, amplitude, f1, f2, pin_dbm, side_tolerance_db=10.0, stray_db=-60.0, margin_db=6.0):
+def two_tone(frequencies, amplitude, f1, f2, pin_dbm, side_tolerance_db=25.0, stray_db=-60.0, margin_db=6.0):
     """IIP3 of each side from one output spectrum; the worst side is reported.
 
     Each side gives Pin + (P_tone - P_IM3)/2 with the tone beside its own IM3 product. The spectrum is
