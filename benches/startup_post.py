@@ -20,7 +20,14 @@ def main():
     times = {}
     for label, ramp in RAMPS.items():
         time, currents = tones.read_trace(folder / f"startup_{label}.txt")
-        times[label] = measure.settling_time(time, currents, reference, ramp_end=ramp, least=LEAST)
+        try:
+            times[label] = measure.settling_time(time, currents, reference, ramp_end=ramp, least=LEAST)
+        except measure.MeasurementError as error:
+            # A reference that never reaches its operating point has not settled by the end of the run,
+            # so the whole time after the ramp is reported as a bound that fails the row.
+            times[label] = time[-1] - ramp
+            print(f"{label} ramp: not settled when the run ended ({error})")
+            continue
         print(f"{label} ramp of {ramp * 1e6:g} us: settled {times[label] * 1e6:.3f} us after its end")
     bench.figure("settle_us", max(times.values()) * 1e6)
 

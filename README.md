@@ -20,7 +20,32 @@ threshold.
 
 ## Results
 
-@RESULTS@
+Figures from one `signoff run signoff/codgm3.toml` on a clean clone (the commit that added the crossing
+rows), every block as transistors, on the schematics with junction areas and estimated wire capacitors.
+No layout is drawn yet and no figure comes from the model. "Worst" is the worst of the four corners (tt,
+ss_hot, ff_cold, ss_cold).
+
+| Figure | Typical target | tt | Worst | Limit | Status |
+|---|---|---|---|---|---|
+| gain at code 13, lowest over 470-670 MHz (ac) | 19 dB | 17.10 dB | 15.66 dB (ss_cold) | >= 16 dB | missed at ss_cold and ss_hot, pending |
+| tone gain in the two-tone run (twotone) | | 17.07 dB | 15.58 dB (ss_cold) | >= 16 dB | met at tt, missed at ss_cold and ss_hot, pending |
+| IIP3 at code 13, worst pair and side (twotone) | -6 dBm | -1.40 dBm | -3.44 dBm (ss_cold) | >= -10 dBm | met |
+| IIP3 over 10 mismatch samples at tt (twotone) | | -1.70 dBm worst | | >= -10 dBm | met |
+| DMGTR improvement over auxiliary off (dmgtr) | 8 dB | 9.09 dB | 4.78 dB (ss_hot) | >= 4 dB | met |
+| NF at code 13, highest over the band (noise) | 4.5 dB | 5.80 dB | 6.96 dB (ss_hot) | <= 6 dB | missed at ss_hot, pending |
+| S11, highest over the band and codes (ac) | -12 dB | -16.1 dB | -14.2 dB (ss_hot) | <= -9 dB | met |
+| gain range at 570 MHz (steps) | 26 dB | 26.59 dB | 24.84 dB (ss_hot) | >= 24 dB | met |
+| step error at 570 MHz (steps) | 0.25 dB | 0.06 dB | 0.17 dB (ff_cold) | <= 0.5 dB | met |
+| power at code 13, auxiliary code 31 (power) | 35 mW | 35.5 mW | tt only | <= 42 mW | met |
+| start-up settling, 1 us and 10 ms ramps (startup) | | 0.006 us | 0.39 us (ss_cold) | <= 10 us | met |
+| lowest mu, 10 MHz to 10 GHz, codes 0 and 13 (stability) | | 1.010 | 1.009 | >= 1 | met |
+| adjacent auxiliary codes with 6 dB improvement (trim) | 4 | 17 | tt only | >= 4 (stretch) | met |
+| CMRR of the DMGTR stage at 570 MHz (ac) | | 7.5 dB | | no row | printed |
+| trimmed auxiliary code | 4 to 27 | 10 | 8 to 10 | | |
+
+The cascade model, the registered control logic with its reset test and flow, the drawn core and the
+datasheet are not built yet. signoff/pending lists them with every missed row, and doc/design_notes.rst
+records the attempts behind each miss.
 
 ## Pinout
 
