@@ -6,7 +6,7 @@ OTHER_CORNERS := ss_hot,ff_cold,ss_cold
 JOBS ?= 8
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gdec gmid dc typ corners mc pytest logic signoff test clean
+.PHONY: all gdec gmid dc plots typ corners mc pytest logic signoff test clean
 
 all: gdec
 
@@ -24,6 +24,10 @@ gmid:
 
 dc:
 	$(PYTHON) -m codgm3.dc
+
+# Plots of the design notes, from the last signoff run and the gm/ID tables
+plots:
+	$(PYTHON) -m codgm3.plots --runs build/signoff/codgm3/spec --out doc/plots
 
 # RF RUNS
 typ: gdec

@@ -13,8 +13,8 @@ Chain
 The chain is balun, DMGTR stage, output buffer. One constant-gm reference feeds every block, and the
 auxiliary DAC sets the auxiliary gates. The gain lines come from the decoder's standard cells.
 
-The sign-off run of the whole configuration (``signoff run signoff/codgm3.toml`` on a clean clone of the
-commit that added the crossing rows, schematic, all blocks as transistors) gave the following. Gain is
+The sign-off run of the whole configuration (``signoff run signoff/codgm3.toml`` through ``.ci/run`` on a
+clean clone, schematic, all blocks as transistors) gave the following. Gain is
 the lowest over 470 to 670 MHz at code 13, NF the highest over the band, IIP3 the worst side of the worse
 tone pair.
 
@@ -105,6 +105,10 @@ row judges it.
 
 Mu stays above 1 at every corner and both codes. Its minimum lies at 10 GHz, where both ports are nearly
 lossless capacitances and mu tends to one over the magnitude of S22 from above.
+
+The plots in doc/plots come from the same run's ngspice output at tt (``make plots``): gain by code at
+570 MHz (steps bench), gain over the band at five codes (ac bench), and the improvement by auxiliary code
+(trim bench). doc/plots/gm_id.png shows ID/W against gm/ID at L 0.15 from ``make gmid``.
 
 Sizing from the gm/ID tables
 ============================

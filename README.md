@@ -20,8 +20,8 @@ threshold.
 
 ## Results
 
-Figures from one `signoff run signoff/codgm3.toml` on a clean clone (the commit that added the crossing
-rows), every block as transistors, on the schematics with junction areas and estimated wire capacitors.
+Figures from `signoff run signoff/codgm3.toml` on a clean clone of this tree (`.ci/run`), every block as
+transistors, on the schematics with junction areas and estimated wire capacitors.
 No layout is drawn yet and no figure comes from the model. "Worst" is the worst of the four corners (tt,
 ss_hot, ff_cold, ss_cold).
 
@@ -42,6 +42,9 @@ ss_hot, ff_cold, ss_cold).
 | adjacent auxiliary codes with 6 dB improvement (trim) | 4 | 17 | tt only | >= 4 (stretch) | met |
 | CMRR of the DMGTR stage at 570 MHz (ac) | | 7.5 dB | | no row | printed |
 | trimmed auxiliary code | 4 to 27 | 10 | 8 to 10 | | |
+
+Plots of the gain by code, the gain over the band and the improvement by auxiliary code at tt are in
+doc/plots (`make plots`, from the same run's ngspice output).
 
 The cascade model, the registered control logic with its reset test and flow, the drawn core and the
 datasheet are not built yet. signoff/pending lists them with every missed row, and doc/design_notes.rst
@@ -82,7 +85,7 @@ make test    # measurement tests, the decoder bench, then signoff run on every c
 
 `make corners` and `make mc` repeat the typical runs at the other corners and over the mismatch set and
 record them under runs/. `make gmid` builds the gm/ID tables, `make dc` the DC table of every block at the
-four corners, and `make gdec` the decoder's transistor netlist.
+four corners, `make gdec` the decoder's transistor netlist, and `make plots` the plots under doc/plots from the last sign-off run.
 
 ## Tools
 
