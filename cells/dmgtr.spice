@@ -35,7 +35,7 @@ XRAP GAP VAUX VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XRAN GAN VAUX VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * LOADS
-* Four units of 400 ohm, 100 ohm per side
+* Four units of about 440 ohm, 110 ohm per side
 XRLP0 OUTP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=6.6
 XRLN0 OUTN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=6.6
 XRLP1 OUTP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=6.6

@@ -15,6 +15,15 @@ from codgm3 import gmid, measure  # noqa: E402
 MAX_CODE = 13
 
 
+def finish(figure, axis, xlabel, ylabel, out):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, alpha=0.4)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+
+
 def gain_by_code(run, out):
     codes = list(range(MAX_CODE + 1))
     gains = []
@@ -23,12 +32,7 @@ def gain_by_code(run, out):
         gains.append(20 * np.log10(data[0, 1] / data[0, 3]))
     figure, axis = plt.subplots(figsize=(5, 3.2))
     axis.plot(codes, gains, "o-")
-    axis.set_xlabel("gain code")
-    axis.set_ylabel("gain at 570 MHz (dB)")
-    axis.grid(True, alpha=0.4)
-    figure.tight_layout()
-    figure.savefig(out, dpi=100)
-    plt.close(figure)
+    finish(figure, axis, "gain code", "gain at 570 MHz (dB)", out)
 
 
 def gain_over_band(run, out):
@@ -36,13 +40,8 @@ def gain_over_band(run, out):
     for code in (0, 3, 6, 9, MAX_CODE):
         data = measure.read_columns(run / f"ac_{code}.txt", 8)
         axis.plot(data[:, 0] / 1e6, 20 * np.log10(data[:, 1] / data[:, 3]), label=f"code {code}")
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("gain (dB)")
-    axis.grid(True, alpha=0.4)
     axis.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out, dpi=100)
-    plt.close(figure)
+    finish(figure, axis, "frequency (MHz)", "gain (dB)", out)
 
 
 def improvement_by_code(log, out):
@@ -55,12 +54,7 @@ def improvement_by_code(log, out):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     axis.plot(codes, values, "o-")
     axis.axhline(6, color="grey", linestyle="--")
-    axis.set_xlabel("auxiliary code")
-    axis.set_ylabel("IIP3 over auxiliary off (dB)")
-    axis.grid(True, alpha=0.4)
-    figure.tight_layout()
-    figure.savefig(out, dpi=100)
-    plt.close(figure)
+    finish(figure, axis, "auxiliary code", "IIP3 over auxiliary off (dB)", out)
 
 
 def gm_id_curves(out):
@@ -69,14 +63,9 @@ def gm_id_curves(out):
         table = gmid.load(device, "tt")
         rows = table[(abs(table["l_um"] - 0.15) < 1e-6) & (abs(table["vds"] - 0.6) < 1e-6)]
         axis.semilogy(rows["gm_id"], rows["id_w"] * 1e6, label=f"{device}, L 0.15")
-    axis.set_xlabel("gm/ID (1/V)")
-    axis.set_ylabel("ID/W (uA/um)")
     axis.set_xlim(3, 25)
-    axis.grid(True, alpha=0.4)
     axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out, dpi=100)
-    plt.close(figure)
+    finish(figure, axis, "gm/ID (1/V)", "ID/W (uA/um)", out)
 
 
 def main():

@@ -867,7 +867,7 @@ Sizing
 We sized the main pair from the pfet_01v8 tables. At L 0.15 to 0.18 a PMOS carries about 5 uA/um at
 gm/ID 10 against 27 uA/um for an NMOS, so 20 mS per side costs 320 um of gate and about 0.3 pF. The
 operating point at tt is gm/ID 9 and 2.2 mA per side (20 mS). The tail is 46 units of the IB diode at
-L 0.25 in two devices. The loads are four 400 ohm res_high_po units per side (100 ohm), which set the
+L 0.25 in two devices. The loads are four 440 ohm res_high_po units per side (110 ohm), which set the
 load drop at 0.31 V at tt and 0.35 V at ss_hot (ngspice .op, ``make dc``).
 
 The auxiliary devices are 1000 um per side at L 0.18. Near threshold their gm3 per unit width is small,
@@ -877,7 +877,7 @@ devices per side at the trimmed code at tt, gm/ID 15).
 The thirteen shunts are R/2, NMOS switch, R/2 across the outputs, so each switch sits at the output
 common mode and sees 1.27 V or more of gate drive at every corner (``make dc``). Shunt k is built of
 parallel 5.73 um res_high_po units whose lengths were fitted by simulation, with the pair's output
-resistance and the switch resistance in place, until every step at 570 MHz came within 0.05 dB of 2 dB at
+resistance and the switch resistance in place, until every step at 570 MHz came within 0.06 dB of 2 dB at
 tt. Each switch is sized for an on-resistance near 0.15 of its shunt and is driven by two minimum
 inverters from its line.
 
@@ -888,10 +888,10 @@ plate at 2% of its capacitor on the input side.
 Output pole and input noise resistance
 ---------------------------------------
 
-By hand, at code 13 each output sees R_L = 100 ohm in parallel with the main and auxiliary drain
-resistances (about 0.9 and 2.4 kohm), about 87 ohm. The capacitance is the drains of the main and
+By hand, at code 13 each output sees R_L = 110 ohm in parallel with the main and auxiliary drain
+resistances (about 0.9 and 2.4 kohm), about 94 ohm. The capacitance is the drains of the main and
 auxiliary devices (1320 um of PMOS drain per side), the thirteen switch drains, the obuf input (60 fF),
-the load resistors and wires, about 0.7 pF. That gives about 60 ps.
+the load resistors and wires, about 0.7 pF. That gives about 66 ps.
 
 From ngspice (.ac at 570 MHz, differential current into the outputs at code 13, auxiliary code 11,
 obuf and mixer load in place, schematic) the output node reads:
@@ -928,7 +928,7 @@ obuf and mixer load in place, schematic) the output node reads:
 
 The 80 ps limit of the plan holds at tt and ff_cold and is missed by 10 to 15 ps at the slow corners,
 where the loads are 20% higher. The auxiliary drains are the largest share of the capacitance. The range
-and step rows still hold at every corner (steps bench), and the gain over the band falls by 1.4 dB from
+and step rows still hold at every corner (steps bench), and the gain over the band falls by 1.3 dB from
 470 to 670 MHz at tt (ac bench).
 
 R_n is the stage's input-referred noise voltage squared over 4kT, from .noise at 570 MHz with the input
