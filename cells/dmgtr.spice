@@ -27,10 +27,10 @@ XCMN INN GMN sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * 16 pF, so the auxiliary gate keeps 95% of the input swing
 XCAP INP GAP sky130_fd_pr__cap_mim_m3_1 w=89.4 l=89.4
 XCAN INN GAN sky130_fd_pr__cap_mim_m3_1 w=89.4 l=89.4
-* 18 kohm to VSS, the main gates sit at 0 V and the tail follows them
+* About 20 kohm to VSS, the main gates sit at 0 V and the tail follows them
 XRMP GMP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XRMN GMN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-* 18 kohm from VAUX, corner far below the band
+* About 20 kohm from VAUX, corner far below the band
 XRAP GAP VAUX VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XRAN GAN VAUX VSS sky130_fd_pr__res_high_po w=0.35 l=20
 

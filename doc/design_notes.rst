@@ -821,8 +821,8 @@ pseudo-differential PMOS auxiliary pair whose sources sit on VDD. The main pair'
 (negative gm3). The auxiliary devices run near threshold, where their transfer is expansive (positive
 gm3), so their drain currents added to the same loads cancel the main pair's third-order term. The main
 pair keeps the CMRR of a tail-fed stage, while the auxiliary pair adds little current. Both pairs are
-AC-coupled from INP and INN by MIM capacitors inside the cell. The main gates sit at VSS through 18 kohm,
-and the auxiliary gates sit at VAUX through 18 kohm.
+AC-coupled from INP and INN by MIM capacitors inside the cell. The main gates sit at VSS through about 20 kohm,
+and the auxiliary gates sit at VAUX through about 20 kohm.
 
 The auxiliary DAC sinks a binary current of 1.56 uA per LSB (mirrored from the 50 uA of IB_DAC) from a
 diode-connected replica of the auxiliary device, which is 1/20 of its width at the same L. VAUX therefore
