@@ -2,13 +2,16 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/codgm3.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-OTHER_CORNERS := ss_hot,ff_cold,ss_cold
+OTHER_CORNERS := ss_hot,ff_cold,ss_cold,ff_hot_lowv
 JOBS ?= 8
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gdec gmid dc plots typ corners mc pytest logic signoff test clean
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-all: gdec
+.PHONY: all gdec core core-plot core-rc gmid dc plots typ corners mc crossings pytest logic signoff test clean
+
+all: gdec core
 
 # DECODER
 gdec: build/gdec/gdec.spice
@@ -17,6 +20,23 @@ build/gdec/gdec.spice: rtl/gdec.sv rtl/gdec.tcl codgm3/gdec_netlist.py
 	mkdir -p build/gdec
 	yosys -q -c rtl/gdec.tcl -l build/gdec/yosys.log > /dev/null
 	$(PYTHON) -m codgm3.gdec_netlist build/gdec/gdec.json $@
+
+# DRAWN CORE
+core: build/core/dmgtr.gds
+
+build/core/dmgtr.gds: layout/dmgtr.tcl
+	mkdir -p build/core
+	cd build/core && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/dmgtr.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	test -s $@
+
+core-plot: core
+	$(KLAYOUT_PYTHON) -m codgm3.core_plot build/core/dmgtr.gds doc/plots/dmgtr_core.png
+
+# Steps at ss_hot on the RC extraction of the core against the C-only one, outside CI
+core-rc: gdec core
+	mkdir -p runs
+	$(PYTHON) -m codgm3.wiring --corner ss_hot 2>&1 | tee runs/core_rc.txt
 
 # DESIGN DATA
 gmid:
@@ -30,18 +50,22 @@ plots:
 	$(PYTHON) -m codgm3.plots --runs build/signoff/codgm3/spec --out doc/plots
 
 # RF RUNS
-typ: gdec
-	$(SIGNOFF) sim $(CONFIG) twotone ac noise --corner tt -j 3 --out build/signoff/typ
+typ: gdec core
+	$(SIGNOFF) sim $(CONFIG) twotone ac noise --corner tt --samples 0 -j 3 --out build/signoff/typ
 
-corners: gdec
+corners: gdec core
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) twotone ac noise --corner $(OTHER_CORNERS) -j $(JOBS) --out build/signoff/corners \
 		2>&1 | tee runs/corners.txt
 
-mc: gdec
+mc: gdec core
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 10 -j $(JOBS) --out build/signoff/mc \
 		2>&1 | tee runs/mc.txt
+
+# The whole chain's shortest benches once over the 24-point grid, outside CI
+crossings: gdec core
+	$(PYTHON) -m codgm3.crossings --jobs $(JOBS)
 
 # TESTS
 pytest: gdec
@@ -50,7 +74,7 @@ pytest: gdec
 logic: gdec
 	$(PYTHON) benches/logic.py
 
-signoff: gdec
+signoff: gdec core
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done

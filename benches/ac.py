@@ -24,16 +24,16 @@ def gain_and_match(environment, code):
     return gains, reflections
 
 
-def cmrr(environment, code):
+def cmrr(environment, code, name="cmrr"):
     body = bench.dmgtr_fixture(environment) + bench.supply()
     body += f".param acode={code}\n.control\n"
     for common in (0, 1):
         body += f"alterparam common = {common}\nreset\nac lin 1 {CMRR_FREQUENCY:g} {CMRR_FREQUENCY:g}\n"
-        body += f"wrdata cmrr_{common}.txt mag(v(dmgp)-v(dmgn)) mag((v(dmgp)+v(dmgn))/2)\ndestroy all\n"
+        body += f"wrdata {name}_{common}.txt mag(v(dmgp)-v(dmgn)) mag((v(dmgp)+v(dmgn))/2)\ndestroy all\n"
     body += ".endc\n"
-    bench.run(environment, "DMGTR stage, differential and common-mode drive", body, "cmrr")
-    differential = measure.read_columns(environment.folder / "cmrr_0.txt", 4)[0, 1] / 1.0
-    common = measure.read_columns(environment.folder / "cmrr_1.txt", 4)[0, 3] / 0.5
+    bench.run(environment, f"DMGTR stage at auxiliary code {code}, differential and common-mode drive", body, name)
+    differential = measure.read_columns(environment.folder / f"{name}_0.txt", 4)[0, 1] / 1.0
+    common = measure.read_columns(environment.folder / f"{name}_1.txt", 4)[0, 3] / 0.5
     return 20 * math.log10(differential / common)
 
 
@@ -47,6 +47,7 @@ def main():
     bench.figure("gain_db", float(top.min()))
     bench.figure("s11_db", float(max(reflection.max() for reflection in reflections)))
     bench.figure("cmrr_db", cmrr(environment, code))
+    bench.figure("cmrr_off_db", cmrr(environment, 0, "cmrr_off"))
 
 
 if __name__ == "__main__":

@@ -13,22 +13,33 @@ CORNERS = {
     "ss_hot": ("ss", "high", "high", 105, 1.62),
     "ff_cold": ("ff", "low", "low", -40, 1.98),
     "ss_cold": ("ss", "high", "high", -40, 1.62),
+    "ff_hot_lowv": ("ff", "low", "low", 105, 1.62),
 }
 
 # Crossings the specification's ranges allow beyond the four signed-off corners
 CROSSINGS = {
     "ss_hot_rlow": ("ss", "low", "low", 105, 1.62),
     "ss_cold_rlow": ("ss", "low", "low", -40, 1.62),
-    "ff_hot_lowv": ("ff", "low", "low", 105, 1.62),
     "ff_cold_rhigh": ("ff", "high", "high", -40, 1.98),
 }
 
 RESCAP = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
 
 
+def grid():
+    """Every point of the grid: process, supply end, temperature end and passives at either extreme."""
+    points = {}
+    for process in ("tt", "ss", "ff"):
+        for supply, vdd in (("lv", 1.62), ("hv", 1.98)):
+            for heat, temp in (("cold", -40), ("hot", 105)):
+                for side, passives in (("rlow", "low"), ("rhigh", "high")):
+                    points[f"{process}_{supply}_{heat}_{side}"] = (process, passives, passives, temp, vdd)
+    return points
+
+
 def header(corner):
-    """Model lines for one corner, mismatch off."""
-    process, res, cap, temp, vdd = {**CORNERS, **CROSSINGS}[corner]
+    """Model lines for one corner or grid point, mismatch off."""
+    process, res, cap, temp, vdd = {**CORNERS, **CROSSINGS, **grid()}[corner]
     continuous = COMBINED / "continuous"
     lines = [f"* {corner}"]
     lines += [f".param {name}" for name in (
