@@ -9,10 +9,12 @@ import time as clock
 
 from codgm3 import bench, measure, tones
 
-TONE = 570e6
-PERIODS = 4
-SETTLE_PERIODS = 2
-STEP = 25e-12
+# The scan tone is a third of 570 MHz, so its third harmonic lies in the band. A 570 MHz tone ranked the
+# codes by a product at 1.71 GHz and put the best code two to four codes below the two-tone optimum.
+TONE = 190e6
+PERIODS = 3
+SETTLE_PERIODS = 1
+STEP = 100e-12
 CONFIRM = 3
 CONFIRM_PAIR = (570e6, 580e6)
 CONFIRM_GRID = 10e6
@@ -23,7 +25,7 @@ CONFIRM_WINDOW = 100e-9
 def scan_deck(environment, codes):
     body = bench.dmgtr_fixture(environment, typical=True) + bench.supply()
     # One tone at the two-tone envelope's peak.
-    body += f".param f1={TONE:g} side_amplitude=71m second_amplitude=0\n"
+    body += f".param f1={TONE:g} side_amplitude=112m second_amplitude=0\n"
     stop = (PERIODS + SETTLE_PERIODS) / TONE
     body += ".control\nsave v(dmgp) v(dmgn)\noption temp=27\n"
     for code in codes:
