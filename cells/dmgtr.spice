@@ -162,14 +162,14 @@ XMIN4 B4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=1
 XMDP4 D4 B4 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 XMDN4 D4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 * Shunt 5
-XRS5P0 OUTP S5P VSS sky130_fd_pr__res_high_po w=5.73 l=0.506
-XRS5N0 OUTN S5N VSS sky130_fd_pr__res_high_po w=5.73 l=0.506
-XRS5P1 OUTP S5P VSS sky130_fd_pr__res_high_po w=5.73 l=0.506
-XRS5N1 OUTN S5N VSS sky130_fd_pr__res_high_po w=5.73 l=0.506
-XRS5P2 OUTP S5P VSS sky130_fd_pr__res_high_po w=5.73 l=0.506
-XRS5N2 OUTN S5N VSS sky130_fd_pr__res_high_po w=5.73 l=0.506
-XRS5P3 OUTP S5P VSS sky130_fd_pr__res_high_po w=5.73 l=0.506
-XRS5N3 OUTN S5N VSS sky130_fd_pr__res_high_po w=5.73 l=0.506
+XRS5P0 OUTP S5P VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS5N0 OUTN S5N VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS5P1 OUTP S5P VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS5N1 OUTN S5N VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS5P2 OUTP S5P VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS5N2 OUTN S5N VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS5P3 OUTP S5P VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS5N3 OUTN S5N VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
 * On-resistance 0.32 of the shunt at tt
 XMS5 S5P D5 S5N VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.425 as=9.425 pd=68.77 ps=68.77
 XMIP5 B5 T5 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
@@ -177,12 +177,12 @@ XMIN5 B5 T5 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=1
 XMDP5 D5 B5 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 XMDN5 D5 B5 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 * Shunt 6
-XRS6P0 OUTP S6P VSS sky130_fd_pr__res_high_po w=5.73 l=0.504
-XRS6N0 OUTN S6N VSS sky130_fd_pr__res_high_po w=5.73 l=0.504
-XRS6P1 OUTP S6P VSS sky130_fd_pr__res_high_po w=5.73 l=0.504
-XRS6N1 OUTN S6N VSS sky130_fd_pr__res_high_po w=5.73 l=0.504
-XRS6P2 OUTP S6P VSS sky130_fd_pr__res_high_po w=5.73 l=0.504
-XRS6N2 OUTN S6N VSS sky130_fd_pr__res_high_po w=5.73 l=0.504
+XRS6P0 OUTP S6P VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS6N0 OUTN S6N VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS6P1 OUTP S6P VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS6N1 OUTN S6N VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS6P2 OUTP S6P VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS6N2 OUTN S6N VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
 * On-resistance 0.27 of the shunt at tt
 XMS6 S6P D6 S6N VSS sky130_fd_pr__nfet_01v8 w=55 l=0.15 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48
 XMIP6 B6 T6 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
@@ -263,20 +263,4 @@ XMIN13 B13 T13 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 p
 XMDP13 D13 B13 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 XMDN13 D13 B13 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 
-* WIRE ESTIMATES
-Cwire_OUTP OUTP VSS 2e-14
-Cwire_OUTN OUTN VSS 2e-14
-Cwire_GMP GMP VSS 1e-14
-Cwire_GMN GMN VSS 1e-14
-Cwire_GAP GAP VSS 1e-14
-Cwire_GAN GAN VSS 1e-14
-Cwire_INP INP VSS 1e-14
-Cwire_INN INN VSS 1e-14
-Cwire_TAIL TAIL VSS 1e-14
-Cwire_CMS CMS VSS 5e-15
-* Bottom plates at 2% of each coupling capacitor
-Cbottom_CMP INP VSS 0.0706p
-Cbottom_CMN INN VSS 0.0706p
-Cbottom_CAP INP VSS 0.1p
-Cbottom_CAN INN VSS 0.1p
 .ends dmgtr

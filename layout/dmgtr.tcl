@@ -4,42 +4,44 @@
 # An empty entry (neutral) is not drawn.
 set table {
     main      {w 320  l 0.18 nf 64  count 1 parts 4}
-    aux       {w 150  l 0.18 nf 30  count 1 parts 2}
-    tail      {w 920  l 0.25 nf 184 count 2 parts 8 rows 2}
-    reference {w 20   l 0.25 nf 4}
+    aux       {w 320  l 0.25 nf 40  count 1 parts 2}
+    tail      {w 800  l 0.25 nf 160 count 2 parts 8 rows 2}
+    reference {w 10   l 0.25 nf 2}
     dummy     {nf 2}
     shunt_switch {l 0.15}
-    couple_main {w 40 l 40}
-    couple_aux  {w 40 l 40}
-    neutral     {}
-    sense     {w 0.35 l 40}
-    divider   {w 0.35 l 60}
+    couple_main {w 42 l 42}
+    couple_aux  {w 50 l 50}
+    neutral     {w 12 l 12}
+    sense     {w 0.35 l 20}
+    divider   {w 0.35 l 8}
     bias_main {w 0.35 l 20}
     bias_aux  {w 0.35 l 20}
-    load      {w 5.73 l 6.6 units 4}
-    first_inverter  {l 0.15 wp 1 nfp 1 wn 0.65 nfn 1}
-    second_inverter {l 0.15 wp 2 nfp 1 wn 1.3 nfn 1}
+    load      {w 5.73 l 7.6 units 4}
+    trim      {w 5.73 l 1.6 units 1}
+    first_inverter  {l 0.15 wp 8 nfp 2 wn 8 nfn 2}
+    second_inverter {l 0.15 wp 8 nfp 2 wn 8 nfn 2}
 }
 
 # One entry per shunt, 1 to 13: unit length, units per side, switch width and fingers
 set shunts {
-    {0.51  12 40 8}
-    {0.65  9  35 7}
-    {0.785 7  30 6}
-    {0.675 5  25 5}
-    {1.06  4  25 5}
-    {0.95  3  20 4}
-    {0.54  2  15 3}
-    {1.32  2  15 3}
-    {0.51  1  15 3}
-    {0.845 1  10 2}
-    {1.62  1  10 2}
-    {2.575 1  10 2}
-    {3.75  1  10 2}
+    {1.219 12 240 48}
+    {0.997 9  170 34}
+    {0.892 7  120 24}
+    {0.662 5  95  19}
+    {0.51  4  60  12}
+    {0.51  3  55  11}
+    {0.912 3  40  8}
+    {0.591 2  35  7}
+    {1.088 2  25  5}
+    {1.594 2  20  4}
+    {0.725 1  20  4}
+    {1.17  1  15  3}
+    {2.086 1  15  3}
 }
 
 # LAYOUT KNOBS (um)
 set unit_space  1.3    ;# between resistor units of the bank
+set dummy_shortest 0.51 ;# shortest dummy unit, a 0.35 um body (P+poly.1a in Magic's rules)
 set part_gap    0.6    ;# between transistor parts of a row
 set trunk_width 4.0    ;# OUTP and OUTN trunks of the bank, metal2 and metal3
 set spine_width 8.0    ;# metal4 spines from the bank to the pairs
@@ -53,6 +55,7 @@ set gate_width  1.5    ;# gate lines of the transistor rows, metal2
 set channel_width 2.0  ;# gate channels on both sides, metal3
 set vdd_width   3.0    ;# VDD strap, metal3, from the drivers up to the tail
 set vss_width   4.0    ;# VSS strap, metal3, beside the bank up to the bias resistors
+set driver_columns 2   ;# switch driver columns left of the bank
 
 # PRIMITIVES
 proc um {value} {
@@ -303,12 +306,13 @@ foreach name [dict keys $table] {
 }
 
 # SHUNT BANK GROUPS
-# A group is the load or one shunt: units interleaved P and N. The switch is cut into parts spread
-# along the group, so that no unit sits more than switch_span units from a switch.
+# A group is the load, the gain trim or one shunt: units interleaved P and N. The switch is cut into
+# parts spread along the group, so that no unit sits more than switch_span units from a switch.
 set unit_width [dict get $load w]
 set unit_pitch [expr {$unit_width + $unit_space}]
 set groups {}
 lappend groups [list load [dict get $load l] [dict get $load units] 0 0]
+set trim_group [list trim [dict get $trim l] [dict get $trim units] 0 0]
 set index 1
 foreach shunt $shunts {
     lassign $shunt l units w nf
@@ -359,11 +363,17 @@ foreach group $order {
         lappend widths [group_width $group]
     }
 }
+# the gain trim sits beside the load, in its row
 for {set row 0} {$row < [llength $rows]} {incr row} {
     set loads {}
     set others {}
     foreach group [lindex $rows $row] {
-        if {[lindex $group 0] eq "load"} {lappend loads $group} else {lappend others $group}
+        if {[lindex $group 0] eq "load"} {
+            set loads [list $trim_group $group]
+            lset widths $row [expr {[lindex $widths $row] + [group_width $trim_group]}]
+        } else {
+            lappend others $group
+        }
     }
     lset rows $row [concat $others $loads]
 }
@@ -437,7 +447,7 @@ foreach row $rows {
     if {[lindex [lindex $row end] 0] eq "load"} {
         set x [expr {$x + $widest - [lindex $widths $row_index]}]
     }
-    set end_l [lindex [lindex $row 0] 1]
+    set end_l [expr {max([lindex [lindex $row 0] 1], $dummy_shortest)}]
     set slots [list [list dummy $end_l]]
     foreach group $row {
         lassign $group name l units w nf
@@ -458,7 +468,7 @@ foreach row $rows {
             incr index
         }
     }
-    lappend slots [list dummy [lindex [lindex $row end] 1]]
+    lappend slots [list dummy [expr {max([lindex [lindex $row end] 1], $dummy_shortest)}]]
 
     set groups_x {}
     set slot_index -1
@@ -522,6 +532,14 @@ foreach row $rows {
             set high [expr {$yc + $sign * ($bh + 2.1)}]
             rect metal2 $left $low $right $high
             rect metal3 $left $low $right $high
+        }
+        if {$name eq "trim"} {
+            # both rails are DMID, joined between the units
+            foreach gap_x [lrange [lsort -real $xs] 1 end] {
+                set gap_x [expr {$gap_x - $unit_pitch / 2.0}]
+                rect metal2 [expr {$gap_x - 0.5}] [expr {$yc - $bh - 2.1}] [expr {$gap_x + 0.5}] [expr {$yc + $bh + 2.1}]
+                rect metal3 [expr {$gap_x - 0.5}] [expr {$yc - $bh - 2.1}] [expr {$gap_x + 0.5}] [expr {$yc + $bh + 2.1}]
+            }
         }
     }
     foreach item $switch_rows {
@@ -665,46 +683,79 @@ proc inverter {stage yc} {
     return [list [expr {$line - 0.3}] $line]
 }
 
+# Columns side by side, the first shunts in the inner one. Every other column sits half a row lower,
+# so that its metal4 gate lines pass between those of its inner neighbour.
+if {$driver_columns > 2} {error "a third driver column would cross the gate lines of the first"}
 set driver_top $bank_top
-set driver_bottom [expr {$driver_top - $shunt_count * $driver_pitch}]
-rect nwell [expr {$driver_x + 1.4}] [expr {$driver_bottom + 0.1}] [expr {$driver_x + $p_left + $p_width + 0.6}] [expr {$driver_top - 0.1}]
-for {set k 1} {$k <= $shunt_count} {incr k} {
-    set y [expr {$driver_top - $k * $driver_pitch + 0.4}]
-    set first [lindex $stages 0]
-    set second [lindex $stages 1]
-    set yc [expr {$y + [dict get $first finger] / 2.0 + 1.055}]
-    set input [inverter $first $yc]
-    set y [expr {$yc + [dict get $first finger] / 2.0 + 0.755 + 0.4}]
-    set yc2 [expr {$y + [dict get $second finger] / 2.0 + 1.055}]
-    set between [inverter $second $yc2]
+set per_column [expr {int(ceil(double($shunt_count) / $driver_columns))}]
+set driver_bottom [expr {$driver_top - $per_column * $driver_pitch}]
+set column_pitch [expr {$n_right + 3.5 + 0.6 + 2.0}]
+set inner_x $driver_x
+for {set column 0} {$column < $driver_columns} {incr column} {
+    set shift [expr {($column % 2) * 0.5 * $driver_pitch}]
+    set first_k [expr {$column * $per_column + 1}]
+    set last_k [expr {min($shunt_count, ($column + 1) * $per_column)}]
+    set driver_x [expr {$inner_x - $column * $column_pitch}]
+    set vdd_x [expr {$driver_x + 1.0}]
+    set middle_x [expr {$driver_x + $middle_offset}]
+    set driver_vss_x [expr {$driver_x + $n_right + 2.0}]
+    set top [expr {$driver_top - $shift}]
+    set bottom [expr {$top - ($last_k - $first_k + 1) * $driver_pitch}]
+    rect nwell [expr {$driver_x + 1.4}] [expr {$bottom + 0.1}] [expr {$driver_x + $p_left + $p_width + 0.6}] [expr {$top - 0.1}]
+    for {set k $first_k} {$k <= $last_k} {incr k} {
+        set y [expr {$top - ($k - $first_k + 1) * $driver_pitch + 0.4}]
+        set first [lindex $stages 0]
+        set second [lindex $stages 1]
+        set yc [expr {$y + [dict get $first finger] / 2.0 + 1.055}]
+        set input [inverter $first $yc]
+        set y [expr {$yc + [dict get $first finger] / 2.0 + 0.755 + 0.4}]
+        set yc2 [expr {$y + [dict get $second finger] / 2.0 + 1.055}]
+        set between [inverter $second $yc2]
 
-    # input pin at the left edge, first output up to the second input line
-    lassign $input low high
-    rect metal1 [expr {$driver_x - 0.5}] $low [expr {$driver_x + $p_left + 0.2}] $high
-    set input_pin($k) [list [expr {$driver_x - 0.5}] $low [expr {$driver_x + 0.3}] $high]
-    rect metal1 [expr {$middle_x - 0.15}] $yc [expr {$middle_x + 0.15}] [lindex $between 1]
+        # input pin at the left edge, first output up to the second input line
+        lassign $input low high
+        rect metal1 [expr {$driver_x - 0.5}] $low [expr {$driver_x + $p_left + 0.2}] $high
+        set input_pin($k) [list [expr {$driver_x - 0.5}] $low [expr {$driver_x + 0.3}] $high]
+        rect metal1 [expr {$middle_x - 0.15}] $yc [expr {$middle_x + 0.15}] [lindex $between 1]
 
-    # switch gate line in metal4 over the column and the gate channel
-    stack 1 4 [expr {$middle_x - 0.2}] [expr {$yc2 - 0.2}] [expr {$middle_x + 0.2}] [expr {$yc2 + 0.2}]
-    set low [expr {$yc2 - 0.3}]
-    set high [expr {$yc2 + 0.3}]
-    rect metal4 [expr {$middle_x - 0.3}] $low [expr {$gate_x($k) + 0.4}] $high
-    stack 3 4 [expr {$gate_x($k) - 0.2}] [expr {$low + 0.07}] [expr {$gate_x($k) + 0.2}] [expr {$high - 0.07}]
-    lassign $gate_track($k) track_low track_high
-    rect metal3 [expr {$gate_x($k) - 0.25}] [expr {min($low, $track_low)}] [expr {$gate_x($k) + 0.25}] [expr {max($high, $track_high)}]
+        # switch gate line in metal4 over the columns and the gate channel
+        stack 1 4 [expr {$middle_x - 0.2}] [expr {$yc2 - 0.2}] [expr {$middle_x + 0.2}] [expr {$yc2 + 0.2}]
+        set low [expr {$yc2 - 0.3}]
+        set high [expr {$yc2 + 0.3}]
+        rect metal4 [expr {$middle_x - 0.3}] $low [expr {$gate_x($k) + 0.4}] $high
+        stack 3 4 [expr {$gate_x($k) - 0.2}] [expr {$low + 0.07}] [expr {$gate_x($k) + 0.2}] [expr {$high - 0.07}]
+        lassign $gate_track($k) track_low track_high
+        rect metal3 [expr {$gate_x($k) - 0.25}] [expr {min($low, $track_low)}] [expr {$gate_x($k) + 0.25}] [expr {max($high, $track_high)}]
+    }
+
+    # substrate ring around the column, tied to its VSS strap
+    set y1 [expr {$bottom - 1.5}]
+    ring p [expr {$driver_x - 0.6}] $y1 [expr {$driver_x + $n_right + 3.5}] [expr {$top + 1.5}]
+    lappend column_vss [list $driver_vss_x $y1 $top]
+    if {$column > 0} {
+        # VDD strap of an outer column, over its top into the main strap
+        set jog [expr {$top + 3.0}]
+        rect metal3 [expr {$vdd_x - $vdd_width / 2.0}] [expr {$bottom - 0.5}] [expr {$vdd_x + $vdd_width / 2.0}] [expr {$jog + $vdd_width}]
+        rect metal3 [expr {$vdd_x - $vdd_width / 2.0}] $jog [expr {$inner_x + 1.0}] [expr {$jog + $vdd_width}]
+    }
+}
+set driver_x $inner_x
+set vdd_x [expr {$driver_x + 1.0}]
+set middle_x [expr {$driver_x + $middle_offset}]
+set driver_vss_x [expr {$driver_x + $n_right + 2.0}]
+
+set vss_bottom [expr {min($ring_y1, $driver_bottom - 1.5) - 6.0}]
+foreach item $column_vss {
+    lassign $item x y1 top
+    rect metal3 [expr {$x - 0.5}] $vss_bottom [expr {$x + 0.5}] $top
+    ring_tie 3 $x [expr {$y1 + 0.25}]
+    stack 2 3 [expr {$x - 0.4}] [expr {$vss_bottom + 0.2}] [expr {$x + 0.4}] [expr {$vss_bottom + 2.8}]
 }
 
-# substrate ring around the drivers, tied to their VSS strap
-set y1 [expr {$driver_bottom - 1.5}]
-ring p [expr {$driver_x - 0.6}] $y1 [expr {$driver_x + $n_right + 3.5}] [expr {$driver_top + 1.5}]
-set vss_bottom [expr {min($ring_y1, $y1) - 6.0}]
-rect metal3 [expr {$driver_vss_x - 0.5}] $vss_bottom [expr {$driver_vss_x + 0.5}] $driver_top
-ring_tie 3 $driver_vss_x [expr {$y1 + 0.25}]
-
 # VSS strap on the right, VSS line along the bottom to the drivers
-rect metal2 [expr {$driver_vss_x - 0.5}] $vss_bottom [expr {$vss_x + $vss_width / 2.0}] [expr {$vss_bottom + 3.0}]
+set outer_vss_x [lindex [lindex $column_vss end] 0]
+rect metal2 [expr {$outer_vss_x - 0.5}] $vss_bottom [expr {$vss_x + $vss_width / 2.0}] [expr {$vss_bottom + 3.0}]
 stack 2 3 [expr {$vss_x - 0.5}] [expr {$vss_bottom + 0.2}] [expr {$vss_x + 0.5}] [expr {$vss_bottom + 2.8}]
-stack 2 3 [expr {$driver_vss_x - 0.4}] [expr {$vss_bottom + 0.2}] [expr {$driver_vss_x + 0.4}] [expr {$vss_bottom + 2.8}]
 foreach yt [list [expr {$ring_y1 + 0.25}] [expr {$ring_y2 - 0.25}]] {
     rect metal3 [expr {$ring_x2 - 0.5}] [expr {$yt - 0.5}] $vss_x [expr {$yt + 0.5}]
     ring_tie 3 [expr {$ring_x2 - 0.25}] $yt
