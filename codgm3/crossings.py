@@ -146,7 +146,11 @@ def main(argv=None):
     record = pathlib.Path(arguments.record)
     record.mkdir(parents=True, exist_ok=True)
     misses = write_table(collect(out, benches), record)
-    (record / "command.txt").write_text(" ".join(command) + f"\nexit {result.returncode}\n")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    netlists = ", ".join(f"{cell['name']} drawn" for cell in config.load(CONFIG).get("cell", []) if cell.get("layout"))
+    (record / "command.txt").write_text(" ".join(command) + f"\nexit {result.returncode}\n"
+                                        f"commit {commit.stdout.strip() or 'unknown'}; "
+                                        f"{netlists or 'every block schematic'}\n")
     for point, figure, value, note in misses:
         print(f"miss: {point} {figure} {value} {note}".rstrip())
     print(f"{len(misses)} grid figures missed their budget or did not run; table in {record}")

@@ -43,10 +43,17 @@ set shunts {
 set unit_space  1.3    ;# between resistor units of the bank
 set dummy_shortest 0.51 ;# shortest dummy unit, a 0.35 um body (P+poly.1a in Magic's rules)
 set part_gap    0.6    ;# between transistor parts of a row
-set trunk_width 4.0    ;# OUTP and OUTN trunks of the bank, metal2 and metal3
-set spine_width 8.0    ;# metal4 spines from the bank to the pairs
+set trunk_width 3.0    ;# OUTP and OUTN trunks of the bank, metal2 and metal3
+set trunk_gap   2.0    ;# trunk to the switch rail of its row, with a substrate strip between
+set rail_offset 2.2    ;# switch rails clear of the unit heads, from the body end
+set rail_width  1.5    ;# switch rails, metal3
+set strap_width 3.0    ;# metal1 strap from a unit head to its trunk
+set strap_neck  1.6    ;# the strap where it passes under the rail of the other side
+set spine_clear 1.0    ;# trunks and rails in metal2 only this far either side of a spine of the other output
+set spine_width 4.0    ;# metal4 spines from the bank to the pairs
 set spine_pairs 3
 set switch_span 4      ;# units per side served by one part of a shunt switch
+set switch_bus  0.8    ;# switch buses at the finger ends, so little of each stripe runs under the other
 set bias_pitch 2.0
 set bias_segment 10.0  ;# longer bias resistors are folded into an odd number of series segments
 set bank_width  200    ;# longest bank row before a new row starts
@@ -143,18 +150,24 @@ proc part_width {l nf} {
 # ROW OF TRANSISTOR PARTS
 # parts: {nf gate even odd}, even and odd being the nets of the even and odd stripes. A part whose
 # gate is its even net is a dummy. buses: metal2 over the fingers, top first. lines: gate lines above
-# and below the row, nearest first.
-proc mos_row {type l finger parts buses lines x0 yc} {
+# and below the row, nearest first. slot: bus height, spread from the top to the bottom of the
+# fingers; 0 fills the fingers.
+proc mos_row {type l finger parts buses lines x0 yc {slot 0}} {
     global part_gap gate_width
     set offset [gate_offset $type]
     set half [expr {$finger / 2.0}]
     set result [dict create]
 
     set count [llength $buses]
-    set slot [expr {($finger - 0.2 - 0.3 * ($count - 1)) / $count}]
+    if {$slot > 0 && $count > 1} {
+        set step [expr {($finger - 0.2 - $slot) / ($count - 1)}]
+    } else {
+        set slot [expr {($finger - 0.2 - 0.3 * ($count - 1)) / $count}]
+        set step [expr {$slot + 0.3}]
+    }
     set index 0
     foreach net $buses {
-        set top [expr {$yc + $half - 0.1 - $index * ($slot + 0.3)}]
+        set top [expr {$yc + $half - 0.1 - $index * $step}]
         dict set result bus,$net [list [expr {$top - $slot}] $top]
         incr index
     }
@@ -408,38 +421,125 @@ proc spine_via {net x1 x2 y1 y2 {bottom 2}} {
     }
 }
 
+# Stretches of [x1, x2] clear of the spines of the other output, and whether x lies under one
+proc opposite_spans {net x1 x2} {
+    global spines spine_width spine_clear
+    set spans {}
+    set from $x1
+    foreach spine [lsort -real -index 1 $spines] {
+        lassign $spine name x
+        if {$name eq $net} continue
+        set left [expr {$x - $spine_width / 2.0 - $spine_clear}]
+        set right [expr {$x + $spine_width / 2.0 + $spine_clear}]
+        if {$right < $from || $left > $x2} continue
+        if {$left > $from} {lappend spans [list $from $left]}
+        set from $right
+    }
+    if {$from < $x2} {lappend spans [list $from $x2]}
+    return $spans
+}
+
+proc under_opposite {net x1 x2} {
+    global spines spine_width spine_clear
+    foreach spine $spines {
+        lassign $spine name x
+        if {$name eq $net} continue
+        if {$x2 > $x - $spine_width / 2.0 - $spine_clear && $x1 < $x + $spine_width / 2.0 + $spine_clear} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # switch gate channel, one metal3 vertical per shunt left of the bank
 set shunt_count [llength $shunts]
 for {set k 1} {$k <= $shunt_count} {incr k} {
     set gate_x($k) [expr {$bank_x1 - 3.5 - ($shunt_count - $k + 1) * 1.1}]
 }
 
+# Trunk of one output along the bank. Its metal3 stops short of the other output's spines, which
+# it passes under in metal2.
+proc trunk {net low high} {
+    global bank_x1 bank_x2
+    rect metal2 $bank_x1 $low $bank_x2 $high
+    foreach span [opposite_spans $net $bank_x1 $bank_x2] {
+        lassign $span left right
+        rect metal3 $left $low $right $high
+        rect via2 [expr {$left + 0.2}] [expr {$low + 0.2}] [expr {$right - 0.2}] [expr {$high - 0.2}]
+    }
+    spine_via $net $bank_x1 $bank_x2 $low $high 3
+}
+
+# Switch rail of one side, metal3 but metal2 under the other output's spines. pads: metal2 of the
+# rail's own contacts, which a metal2 stretch takes in rather than end beside.
+proc rail {side x1 x2 low high pads} {
+    if {$low > $high} {lassign [list $low $high] high low}
+    set stretches {}
+    set from $x1
+    foreach span [opposite_spans OUT$side $x1 $x2] {
+        lassign $span left right
+        # a sliver of metal3 would not hold its via2
+        if {$right - $left < 1.2} continue
+        rect metal3 $left $low $right $high
+        if {$left > $from} {lappend stretches [list $from $left]}
+        set from $right
+    }
+    if {$from < $x2} {lappend stretches [list $from $x2]}
+    foreach stretch $stretches {
+        lassign $stretch left right
+        set a [expr {max($left - 1.0, $x1)}]
+        set b [expr {min($right + 1.0, $x2)}]
+        foreach pad $pads {
+            lassign $pad p1 p2
+            if {$a > $p1 - 0.3 && $a < $p2 + 0.3} {set a [expr {min($a, $p1)}]}
+            if {$b > $p1 - 0.3 && $b < $p2 + 0.3} {set b [expr {max($b, $p2)}]}
+        }
+        rect metal2 $a $low $b $high
+        if {$left > $x1} {
+            rect via2 [expr {$left - 0.8}] [expr {$low + 0.2}] [expr {$left - 0.2}] [expr {$high - 0.2}]
+        }
+        if {$right < $x2} {
+            rect via2 [expr {$right + 0.2}] [expr {$low + 0.2}] [expr {$right + 0.8}] [expr {$high - 0.2}]
+        }
+    }
+}
+
 # SHUNT BANK ROWS
+# Every other row is flipped, so that neighbouring rows share the trunk between them: OUTN below the
+# first row, then OUTP, OUTN and so on. No trunk faces a trunk of the other output.
 set switch_rows {}
 set y [expr {0.0}]
 set bank_bottom $y
 set row_index 0
+set below [list $y [expr {$y + $trunk_width}]]
+trunk OUTN {*}$below
 foreach row $rows {
+    set flip [expr {$row_index % 2}]
+    set top_net [expr {$flip ? "OUTN" : "OUTP"}]
+    set bottom_net [expr {$flip ? "OUTP" : "OUTN"}]
     # row height from the tallest unit or switch
     set half 3.6
+    set tracks 0
     foreach group $row {
-        lassign $group name l
-        set h [expr {[body_half $l] + 2.16}]
+        lassign $group name l units w nf
+        set h [expr {[body_half $l] + $rail_offset + $rail_width}]
         if {$h > $half} {set half $h}
+        if {$nf > 0} {incr tracks}
     }
-    set outn_low $y
-    set outn_high [expr {$y + $trunk_width}]
-    set yc [expr {$outn_high + 0.8 + $half}]
-    set outp_low [expr {$yc + $half + 0.8}]
-    set outp_high [expr {$outp_low + $trunk_width}]
-
-    foreach {low high} [list $outn_low $outn_high $outp_low $outp_high] {
-        rect metal2 $bank_x1 $low $bank_x2 $high
-        rect metal3 $bank_x1 $low $bank_x2 $high
-        rect via2 [expr {$bank_x1 + 0.2}] [expr {$low + 0.2}] [expr {$bank_x2 - 0.2}] [expr {$high - 0.2}]
-    }
-    spine_via OUTP $bank_x1 $bank_x2 $outp_low $outp_high 3
-    spine_via OUTN $bank_x1 $bank_x2 $outn_low $outn_high 3
+    # substrate strips on both sides keep the switches within the latch-up distance
+    lassign $below low high
+    tap p $bank_x1 [expr {$high + 0.75}] $bank_x2 [expr {$high + 1.25}]
+    # row axis on the 0.01 grid, so that the generated devices and the drawn bars meet exactly
+    set half [expr {ceil($half * 100.0 - 1e-6) / 100.0}]
+    set yc [expr {$high + $trunk_gap + $half}]
+    set strip [expr {$yc + $half + 0.75}]
+    tap p $bank_x1 $strip $bank_x2 [expr {$strip + 0.5}]
+    set track [expr {$strip + 1.25}]
+    set above_low [expr {$track + $tracks * 1.2 + 0.5}]
+    set above [list $above_low [expr {$above_low + $trunk_width}]]
+    trunk $top_net {*}$above
+    set trunk_of($top_net) $above
+    set trunk_of($bottom_net) $below
 
     # dummy units at both row ends, shorted and tied to the ring; the row with the load is pushed to
     # the right so that the load current has the shortest way to the VSS strap
@@ -471,6 +571,7 @@ foreach row $rows {
     lappend slots [list dummy [expr {max([lindex [lindex $row end] 1], $dummy_shortest)}]]
 
     set groups_x {}
+    set pads {}
     set slot_index -1
     foreach slot $slots {
         incr slot_index
@@ -479,8 +580,13 @@ foreach row $rows {
             lassign $slot kind name finger nf l
             set width [expr {[part_width $switch_l $nf] + 2.0}]
             set xs [expr {$x - $unit_pitch / 2.0 + $width / 2.0}]
+            set buses [expr {$flip ? [list S${name}P S${name}N] : [list S${name}N S${name}P]}]
             set switch [mos_row nfet $switch_l $finger [list [list $nf D$name S${name}P S${name}N]] \
-                [list S${name}N S${name}P] {} [expr {$xs - $width / 2.0 + 1.0}] $yc]
+                $buses {} [expr {$xs - $width / 2.0 + 1.0}] $yc $switch_bus]
+            dict set switch buses $buses
+            foreach kind {P N} {
+                dict lappend pads $name,$kind [list [expr {[dict get $switch x1] - 1.0}] [expr {[dict get $switch x2] + 1.0}]]
+            }
             dict set switch name $name
             dict set switch xc $xs
             lappend switch_rows [list $row_index $switch]
@@ -498,24 +604,36 @@ foreach row $rows {
             rect metal1 $x [expr {$yc - 0.5}] $toward [expr {$yc + 0.5}]
             ring_tie 1 [expr {$first ? $bank_x1 - 1.25 : $bank_x2 + 1.25}] $yc
         } else {
-            # P: top to OUTP, bottom to the rail. N: bottom to OUTN, top to the rail.
-            if {$kind eq "P"} {set out_side 1} else {set out_side -1}
+            # P: OUTP head toward the OUTP trunk, the other head to the rail. N: the mirror image.
+            set out_net [expr {$kind eq "P" ? "OUTP" : "OUTN"}]
+            set out_side [expr {$out_net eq $top_net ? 1 : -1}]
             set head [expr {$yc + $out_side * ($bh + 1.0)}]
-            if {$out_side > 0} {set trunk [list $outp_low $outp_high]} else {set trunk [list $outn_low $outn_high]}
-            lassign $trunk low high
+            lassign $trunk_of($out_net) low high
             set far [expr {$out_side > 0 ? $high - 0.1 : $low + 0.1}]
-            rect metal1 [expr {$x - 2.0}] $head [expr {$x + 2.0}] $far
-            stack 1 3 [expr {$x - 1.8}] [expr {$low + 0.2}] [expr {$x + 1.8}] [expr {$high - 0.2}]
-            set rail_low [expr {$yc - $out_side * ($bh + 0.2)}]
-            set rail_high [expr {$yc - $out_side * ($bh + 1.95)}]
-            stack 1 3 [expr {$x - 2.6}] $rail_low [expr {$x + 2.6}] $rail_high
+            # the strap necks down where it passes under the rail of the other side
+            set neck_low [expr {$yc + $out_side * ($bh + $rail_offset - 0.4)}]
+            set neck_high [expr {$yc + $out_side * ($bh + $rail_offset + $rail_width + 0.4)}]
+            set strap [expr {$strap_width / 2.0}]
+            rect metal1 [expr {$x - $strap}] $head [expr {$x + $strap}] $neck_low
+            rect metal1 [expr {$x - $strap_neck / 2.0}] $neck_low [expr {$x + $strap_neck / 2.0}] $neck_high
+            rect metal1 [expr {$x - $strap}] $neck_high [expr {$x + $strap}] $far
+            set top_level [expr {[under_opposite $out_net [expr {$x - $strap}] [expr {$x + $strap}]] ? 2 : 3}]
+            stack 1 $top_level [expr {$x - $strap + 0.2}] [expr {$low + 0.2}] [expr {$x + $strap - 0.2}] [expr {$high - 0.2}]
+            set head_low [expr {$yc - $out_side * ($bh + 0.2)}]
+            set rail_low [expr {$yc - $out_side * ($bh + $rail_offset + 0.1)}]
+            set rail_high [expr {$yc - $out_side * ($bh + $rail_offset + $rail_width - 0.1)}]
+            rect metal1 [expr {$x - 1.0}] $head_low [expr {$x + 1.0}] $rail_low
+            set own [expr {$kind eq "P" ? "OUTP" : "OUTN"}]
+            set rail_level [expr {[under_opposite $own [expr {$x - 1.0}] [expr {$x + 1.0}]] ? 2 : 3}]
+            stack 1 $rail_level [expr {$x - 0.93}] $rail_low [expr {$x + 0.93}] $rail_high
         }
         dict lappend groups_x $name $x
+        if {$kind ne "dummy"} {dict lappend pads $name,$kind [list [expr {$x - 1.0}] [expr {$x + 1.0}]]}
         set x [expr {$x + $unit_pitch}]
     }
 
-    # rail lines over the heads: SkN on top, SkP below. Both rails of the load are VSS and merge into
-    # one plane over the whole group, which carries the load current to the VSS strap.
+    # rail lines beyond the heads, SkP on the side of the OUTN trunk and SkN on the side of the OUTP
+    # trunk. Both rails of the load are VSS and run in metal2 and metal3 on to the VSS strap.
     foreach group $row {
         lassign $group name l
         set bh [body_half $l]
@@ -523,22 +641,33 @@ foreach row $rows {
         set left [expr {[lindex [lsort -real $xs] 0] - $unit_width / 2.0}]
         set right [expr {[lindex [lsort -real $xs] end] + $unit_width / 2.0}]
         if {$name eq "load"} {
-            rect metal2 $left [expr {$yc - $bh - 2.1}] $vss_x [expr {$yc + $bh + 2.1}]
-            rect metal3 $left [expr {$yc - $bh - 2.1}] $vss_x [expr {$yc + $bh + 2.1}]
+            # wider than a switch rail, for the 3.5 mA of each side
+            foreach sign {1 -1} {
+                set low [expr {$yc + $sign * ($bh + $rail_offset - 0.9)}]
+                set high [expr {$yc + $sign * ($bh + $rail_offset + $rail_width)}]
+                rect metal2 $left $low $vss_x $high
+                rect metal3 $left $low $vss_x $high
+            }
             continue
         }
+        # clear of the heads, so that the output straps of the other side pass under only a neck
         foreach sign {1 -1} {
-            set low [expr {$yc + $sign * ($bh + 0.055)}]
-            set high [expr {$yc + $sign * ($bh + 2.1)}]
-            rect metal2 $left $low $right $high
-            rect metal3 $left $low $right $high
+            set low [expr {$yc + $sign * ($bh + $rail_offset)}]
+            set high [expr {$yc + $sign * ($bh + $rail_offset + $rail_width)}]
+            set side [expr {($sign > 0) == ($top_net eq "OUTP") ? "N" : "P"}]
+            if {$name eq "trim"} {
+                rect metal3 $left $low $right $high
+            } else {
+                rail $side $left $right $low $high [dict get $pads $name,$side]
+            }
         }
         if {$name eq "trim"} {
             # both rails are DMID, joined between the units
             foreach gap_x [lrange [lsort -real $xs] 1 end] {
                 set gap_x [expr {$gap_x - $unit_pitch / 2.0}]
-                rect metal2 [expr {$gap_x - 0.5}] [expr {$yc - $bh - 2.1}] [expr {$gap_x + 0.5}] [expr {$yc + $bh + 2.1}]
-                rect metal3 [expr {$gap_x - 0.5}] [expr {$yc - $bh - 2.1}] [expr {$gap_x + 0.5}] [expr {$yc + $bh + 2.1}]
+                set reach [expr {$bh + $rail_offset + $rail_width}]
+                rect metal2 [expr {$gap_x - 0.5}] [expr {$yc - $reach}] [expr {$gap_x + 0.5}] [expr {$yc + $reach}]
+                rect metal3 [expr {$gap_x - 0.5}] [expr {$yc - $reach}] [expr {$gap_x + 0.5}] [expr {$yc + $reach}]
             }
         }
     }
@@ -552,16 +681,24 @@ foreach row $rows {
         set bh [body_half $l]
         set x1 [dict get $switch x1]
         set x2 [dict get $switch x2]
-        lassign [dict get $switch bus,S${name}N] low high
-        rect metal2 [expr {$x1 - 1.0}] $low [expr {$x2 + 1.0}] [expr {$yc + $bh + 2.1}]
-        lassign [dict get $switch bus,S${name}P] low high
-        rect metal2 [expr {$x1 - 1.0}] [expr {$yc - $bh - 2.1}] [expr {$x2 + 1.0}] $high
+        lassign [dict get $switch buses] upper lower
+        lassign [dict get $switch bus,$upper] low high
+        set near [expr {$bh + $rail_offset}]
+        set reach [expr {$near + $rail_width}]
+        rect metal2 [expr {$x1 - 1.0}] $low [expr {$x2 + 1.0}] [expr {$yc + $reach}]
+        foreach span [opposite_spans OUT[string index $upper end] [expr {$x1 - 0.8}] [expr {$x2 + 0.8}]] {
+            lassign $span left right
+            stack 2 3 $left [expr {$yc + $near + 0.2}] $right [expr {$yc + $reach - 0.2}]
+        }
+        lassign [dict get $switch bus,$lower] low high
+        rect metal2 [expr {$x1 - 1.0}] [expr {$yc - $reach}] [expr {$x2 + 1.0}] $high
+        foreach span [opposite_spans OUT[string index $lower end] [expr {$x1 - 0.8}] [expr {$x2 + 0.8}]] {
+            lassign $span left right
+            stack 2 3 $left [expr {$yc - $reach + 0.2}] $right [expr {$yc - $near - 0.2}]
+        }
     }
 
-    # channel above the row: substrate strip and the switch gate lines
-    set strip [expr {$outp_high + 0.8}]
-    tap p $bank_x1 $strip $bank_x2 [expr {$strip + 0.5}]
-    set track [expr {$strip + 1.4}]
+    # switch gate lines between the upper strip and the trunk above
     foreach item $switch_rows {
         lassign $item index switch
         if {$index != $row_index} continue
@@ -578,10 +715,10 @@ foreach row $rows {
         rect via1 [expr {$xs - 0.18}] [expr {$low + 0.1}] [expr {$xs + 0.18}] [expr {$high - 0.1}]
         rect metal2 [expr {$gate_x($name) - 0.4}] $low [expr {$xs + 0.4}] $high
     }
-    set y [expr {$track + 0.6}]
+    set below $above
     incr row_index
 }
-set bank_top $y
+set bank_top [expr {[lindex $below 1] + 1.0}]
 
 # BANK GUARD RING AND VSS
 set ring_x1 [expr {$bank_x1 - 1.5}]
@@ -725,7 +862,7 @@ for {set column 0} {$column < $driver_columns} {incr column} {
         rect metal4 [expr {$middle_x - 0.3}] $low [expr {$gate_x($k) + 0.4}] $high
         stack 3 4 [expr {$gate_x($k) - 0.2}] [expr {$low + 0.07}] [expr {$gate_x($k) + 0.2}] [expr {$high - 0.07}]
         lassign $gate_track($k) track_low track_high
-        rect metal3 [expr {$gate_x($k) - 0.25}] [expr {min($low, $track_low)}] [expr {$gate_x($k) + 0.25}] [expr {max($high, $track_high)}]
+        rect metal3 [expr {$gate_x($k) - 0.27}] [expr {min($low, $track_low)}] [expr {$gate_x($k) + 0.27}] [expr {max($high, $track_high)}]
     }
 
     # substrate ring around the column, tied to its VSS strap
@@ -766,16 +903,23 @@ proc row_outer {type finger lines} {
     return [expr {$finger / 2.0 + [gate_offset $type] + 0.9 + $lines * ($gate_width + 0.5)}]
 }
 
-set spine_low [lindex [lindex $spines 0] 1]
-set spine_high [lindex [lindex $spines end] 1]
+foreach spine $spines {
+    lassign $spine name x
+    if {![info exists inner_spine($name)] || abs($x) < abs($inner_spine($name))} {
+        set inner_spine($name) $x
+    }
+}
 
-# OUTP and OUTN buses onto the spines
+# OUTP and OUTN buses onto the inner spine of their side only
 proc row_to_spines {row} {
-    global spine_low spine_high spine_width
+    global inner_spine spine_width
     foreach net {OUTP OUTN} {
         lassign [dict get $row bus,$net] y1 y2
-        rect metal2 [expr {$spine_low - $spine_width}] $y1 [expr {$spine_high + $spine_width}] $y2
-        spine_via $net -1e6 1e6 $y1 $y2
+        set x $inner_spine($net)
+        set left [expr {min([dict get $row x1] - 0.5, $x - $spine_width / 2.0)}]
+        set right [expr {max([dict get $row x2] + 0.5, $x + $spine_width / 2.0)}]
+        rect metal2 $left $y1 $right $y2
+        spine_via $net [expr {$x - $spine_width / 2.0}] [expr {$x + $spine_width / 2.0}] $y1 $y2
     }
 }
 
@@ -785,7 +929,7 @@ set finger [expr {double([dict get $aux w]) / [dict get $aux nf]}]
 set parts [pair_parts $nf_part [dict get $aux parts] GAP OUTN GAN OUTP VSS]
 set width [row_width [dict get $aux l] $parts]
 set yc [expr {$ring_y2 + 2.0 + [row_outer nfet $finger 2]}]
-set aux_row [mos_row nfet [dict get $aux l] $finger $parts {OUTP OUTN VSS} {GAP GAN} [expr {-$width / 2.0}] $yc]
+set aux_row [mos_row nfet [dict get $aux l] $finger $parts {OUTP VSS OUTN} {GAP GAN} [expr {-$width / 2.0}] $yc]
 row_to_spines $aux_row
 set x1 [expr {[dict get $aux_row x1] - 2.0}]
 set x2 [expr {[dict get $aux_row x2] + 2.0}]
@@ -919,7 +1063,7 @@ set finger [expr {double([dict get $main w]) / [dict get $main nf]}]
 set parts [pair_parts $nf_part [dict get $main parts] GMP OUTN GMN OUTP TAIL]
 set width [row_width [dict get $main l] $parts]
 set yc [expr {$y + 3.0 + [row_outer pfet $finger 2]}]
-set main_row [mos_row pfet [dict get $main l] $finger $parts {TAIL OUTP OUTN} {GMP GMN} [expr {-$width / 2.0}] $yc]
+set main_row [mos_row pfet [dict get $main l] $finger $parts {OUTP TAIL OUTN} {GMP GMN} [expr {-$width / 2.0}] $yc]
 row_to_spines $main_row
 set spine_top [expr {max([lindex [dict get $main_row bus,OUTN] 1], [lindex [dict get $main_row bus,OUTP] 1])}]
 set x1 [expr {[dict get $main_row x1] - 2.0}]
@@ -995,7 +1139,7 @@ rect metal3 [expr {$ib_x - 0.4}] $ib_low [expr {$ib_x + 0.4}] $ib_high
 # metal3 from every tail row down to the main pair
 set tail_top [lindex [dict get [lindex $tail_list end] bus,TAIL] 1]
 set main_half [expr {([dict get $main_row x2] - [dict get $main_row x1]) / 2.0}]
-foreach x [list [expr {-$main_half * 0.6}] 0 [expr {$main_half * 0.6}]] {
+foreach x [list [expr {-$main_half * 0.85}] 0 [expr {$main_half * 0.85}]] {
     rect metal3 [expr {$x - 1.0}] [lindex $main_tail 0] [expr {$x + 1.0}] $tail_top
     stack 2 3 [expr {$x - 0.9}] [expr {[lindex $main_tail 0] + 0.1}] [expr {$x + 0.9}] [expr {[lindex $main_tail 1] - 0.1}]
     foreach row $tail_list {
@@ -1085,9 +1229,16 @@ foreach net {GAP GMP} low [list $gap_low $gmp_low] x [list $channel_gap_x $chann
 }
 
 # SPINES AND SUPPLY STRAPS
+# Only the inner spines go on up to the pairs and the outer ones to the neutralisation capacitors.
+# The others end at the bank, where the trunks need them.
 foreach spine $spines {
-    set x [lindex $spine 1]
-    rect metal4 [expr {$x - $spine_width / 2.0}] $bank_bottom [expr {$x + $spine_width / 2.0}] $spine_top
+    lassign $spine name x
+    if {$x == $inner_spine($name) || $spine eq [lindex $spines 0] || $spine eq [lindex $spines end]} {
+        set top $spine_top
+    } else {
+        set top $bank_top
+    }
+    rect metal4 [expr {$x - $spine_width / 2.0}] $bank_bottom [expr {$x + $spine_width / 2.0}] $top
 }
 set vdd_top [lindex [dict get [lindex $tail_list end] bus,VDD] 1]
 set vdd_bottom [expr {min($bank_bottom, $driver_bottom)}]
