@@ -9,9 +9,9 @@ export PYTHONPATH := $(CURDIR)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all gdec core core-plot core-rc gmid dc plots typ corners mc crossings pytest logic signoff test clean
+.PHONY: all gdec core extracted core-plot core-rc gmid dc plots typ corners mc crossings pytest logic signoff test clean
 
-all: gdec core
+all: gdec core extracted
 
 # DECODER
 gdec: build/gdec/gdec.spice
@@ -30,11 +30,19 @@ build/core/dmgtr.gds: layout/dmgtr.tcl
 		|| { tail -20 magic.log; exit 1; }
 	test -s $@
 
+# Magic's extraction with the fingers of each transistor merged, which the benches simulate
+extracted: build/extracted/dmgtr_merged.spice
+
+build/extracted/dmgtr_merged.spice: build/core/dmgtr.gds cells/dmgtr.spice codgm3/fingers.py
+	$(PYTHON) -m codgm3.config signoff/dmgtr.toml build/extracted/magic.toml
+	$(SIGNOFF) extract build/extracted/magic.toml dmgtr
+	$(PYTHON) -m codgm3.fingers build/extracted/dmgtr.spice $@
+
 core-plot: core
 	$(KLAYOUT_PYTHON) -m codgm3.core_plot build/core/dmgtr.gds doc/plots/dmgtr_core.png
 
 # Steps at ss_hot on the RC extraction of the core against the C-only one, outside CI
-core-rc: gdec core
+core-rc: gdec core extracted
 	mkdir -p runs
 	$(PYTHON) -m codgm3.wiring --corner ss_hot 2>&1 | tee runs/core_rc.txt
 
@@ -50,21 +58,21 @@ plots:
 	$(PYTHON) -m codgm3.plots --runs build/signoff/codgm3/spec --out doc/plots
 
 # RF RUNS
-typ: gdec core
+typ: gdec core extracted
 	$(SIGNOFF) sim $(CONFIG) twotone ac noise --corner tt --samples 0 -j 3 --out build/signoff/typ
 
-corners: gdec core
+corners: gdec core extracted
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) twotone ac noise --corner $(OTHER_CORNERS) -j $(JOBS) --out build/signoff/corners \
 		2>&1 | tee runs/corners.txt
 
-mc: gdec core
+mc: gdec core extracted
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 10 -j $(JOBS) --out build/signoff/mc \
 		2>&1 | tee runs/mc.txt
 
 # The whole chain's shortest benches once over the 24-point grid, outside CI
-crossings: gdec core
+crossings: gdec core extracted
 	$(PYTHON) -m codgm3.crossings --jobs $(JOBS)
 
 # TESTS
@@ -74,7 +82,7 @@ pytest: gdec
 logic: gdec
 	$(PYTHON) benches/logic.py
 
-signoff: gdec core
+signoff: gdec core extracted
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done

@@ -39,3 +39,22 @@ def dumps(configuration):
 
 def _is_table_array(value):
     return isinstance(value, list) and bool(value) and all(isinstance(item, dict) for item in value)
+
+
+def magic_extraction(source, target):
+    """A copy of a drawn block's configuration without its own extracted netlist, for signoff extract."""
+    configuration = load(source)
+    configuration.get("library", {}).pop("extracted", None)
+    for cell in configuration.get("cell", []):
+        cell.pop("extracted", None)
+    for key in ("fault", "bench"):
+        configuration.pop(key, None)
+    target = pathlib.Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(dumps(configuration))
+    return target
+
+
+if __name__ == "__main__":
+    import sys
+    print(magic_extraction(sys.argv[1], sys.argv[2]))

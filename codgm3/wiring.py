@@ -20,6 +20,7 @@ def rc_config():
     if not cores or not cores[0].get("layout"):
         raise SystemExit(f"{CONFIG}: dmgtr has no layout key, so there is no drawn core to extract")
     cores[0]["parasitics"] = "rc"
+    cores[0].pop("extracted", None)
     path = FOLDER / "codgm3_rc.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(config.dumps(source))
