@@ -2,10 +2,11 @@
 codgm3 design notes
 =====================
 
-These notes record how the blocks of codgm3 were sized, the DC levels at the four sign-off corners, the
-checks the design review asked for, and every design failure we met with its cause and fix. All figures
-are from ngspice on the schematics with junction areas and estimated wire capacitors. No layout exists
-yet. Each figure names the run that made it.
+These notes record how the blocks of codgm3 were sized, the DC levels at the five sign-off corners, the
+grid of crossings, the checks the design review asked for, and every design failure we met with its
+cause and fix. All figures are from ngspice. Each names the run that made it and whether the DMGTR core
+was its schematic or the extraction of the drawn core. The other blocks are schematics with junction
+areas and estimated wire capacitors.
 
 Chain
 =====
@@ -13,102 +14,413 @@ Chain
 The chain is balun, DMGTR stage, output buffer. One constant-gm reference feeds every block, and the
 auxiliary DAC sets the auxiliary gates. The gain lines come from the decoder's standard cells.
 
-The sign-off run of the whole configuration (``signoff run signoff/codgm3.toml`` through ``.ci/run`` on a
-clean clone, schematic, all blocks as transistors) gave the following. Gain is
-the lowest over 470 to 670 MHz at code 13, NF the highest over the band, IIP3 the worst side of the worse
-tone pair.
+The sign-off run of the whole configuration (``.ci/run`` on a clean clone of commit 797e926,
+``signoff run signoff/codgm3.toml``) gave the following. The DMGTR core is the C-only extraction of the
+drawn cell with its fingers merged, and every other block is its schematic. Gain is the lowest over 470
+to 670 MHz at code 13, NF the highest over the band, IIP3 the worst side of the worse tone pair.
 
-.. list-table:: Whole amplifier by corner (signoff run, schematic)
+.. list-table:: Whole amplifier by corner (signoff run, DMGTR core extracted)
    :header-rows: 1
-   :widths: 34 14 14 14 14
+   :widths: 34 13 13 13 13 14
 
    * - Figure
      - tt
      - ss_hot
      - ff_cold
      - ss_cold
-   * - gain, ac bench (dB)
-     - 17.10
-     - 15.91
-     - 18.01
-     - 15.66
-   * - tone gain, twotone bench (dB)
-     - 17.07
-     - 15.85
-     - 17.98
-     - 15.58
-   * - IIP3 (dBm)
-     - -1.40
-     - +1.87
-     - -2.79
-     - -3.44
-   * - DMGTR improvement (dB)
-     - 9.09
-     - 4.78
-     - 12.26
-     - 8.27
-   * - NF (dB)
-     - 5.80
-     - 6.96
-     - 4.86
-     - 5.41
-   * - S11 (dB)
-     - -16.1
-     - -14.2
-     - -14.6
-     - -14.6
-   * - range (dB)
-     - 26.59
-     - 24.84
-     - 27.75
-     - 27.17
-   * - step error (dB)
-     - 0.059
-     - 0.126
+     - ff_hot_lowv
+   * - gain at code 13, lowest over the band (ac, dB)
+     - 16.71
+     - 15.07
+     - 17.79
+     - 14.85
+     - 15.40
+   * - tone gain, twotone (dB)
+     - 16.57
+     - 14.94
+     - 17.62
+     - 14.49
+     - 15.30
+   * - IIP3, worst pair and side (twotone, dBm)
+     - -2.52
+     - -3.20
+     - -2.67
+     - -7.86
+     - -0.49
+   * - DMGTR improvement (dmgtr, dB)
+     - 11.68
+     - 11.39
+     - 9.29
+     - 5.96
+     - 8.61
+   * - NF, highest over the band (noise, dB)
+     - 5.02
+     - 6.18
+     - 4.16
+     - 4.69
+     - 6.14
+   * - S11, highest (ac, dB)
+     - -14.7
+     - -13.6
+     - -13.2
+     - -13.9
+     - -14.4
+   * - range (steps, dB)
+     - 26.90
+     - 25.20
+     - 27.68
+     - 26.90
+     - 24.80
+   * - step error (steps, dB)
      - 0.168
-     - 0.109
-   * - CMRR of the DMGTR stage (dB)
-     - 7.5
-     - 8.4
-     - 6.9
-     - 8.0
-   * - start-up settling (us)
-     - 0.006
-     - 0.008
-     - 0.008
-     - 0.39
-   * - mu, lowest
-     - 1.010
-     - 1.009
-     - 1.012
-     - 1.009
-   * - auxiliary code
-     - 10
-     - 10
+     - 0.334
+     - 0.354
+     - 0.192
+     - 0.348
+   * - CMRR, auxiliary pair on (ac, dB)
+     - 9.6
+     - 8.8
+     - 10.3
+     - 9.3
+     - 9.2
+   * - CMRR, auxiliary pair off (ac, dB)
+     - 13.1
+     - 12.5
+     - 13.2
+     - 13.3
+     - 11.5
+   * - start-up settling (startup, us)
+     - 0.005
+     - 0.007
+     - 0.005
+     - 0.381
+     - 0.004
+   * - mu, lowest (stability)
+     - 1.0106
+     - 1.0097
+     - 1.0120
+     - 1.0094
+     - 1.0110
+   * - trimmed auxiliary code (twotone)
+     - 6
      - 8
-     - 10
+     - 4
+     - 8
+     - 4
 
-Power at tt, code 13 and auxiliary code 31 is 35.5 mW. Over the ten mismatch samples at tt the IIP3 lies
-between -1.70 and -1.09 dBm. The trim bench's full two-tone scan at tt gives 9.4 dB of improvement at its
-best (code 11) and 17 adjacent codes (5 to 21) of 6 dB or more, and the trimmed code 10 lies inside them.
 
-Against the typical budget (19 dB, -5.6 dBm, 8 dB improvement, NF 4.5 dB, 35 mW) the chain has 2 dB less
-gain, 4 dB more IIP3, 1 dB more improvement, 1.3 dB more NF and the same power. The gain and NF are lost
-at the balun-DMGTR interface. The DMGTR input carries about 1.5 pF per side (main and auxiliary gates and
-their plates), which the 144 ohm CG load of the balun sees as a pole near 700 MHz, and the DMGTR stage's
-input noise resistance is 112 ohm at tt where the budget allowed 90 ohm (main pair at 20 mS per side
-rather than 25 to 30 mS).
+Power at tt, code 13 and auxiliary code 31 is 37.1 mW. Over the ten mismatch samples at tt the IIP3 lies
+between -2.87 and -1.79 dBm. The trim bench's full two-tone scan at tt gives 10 adjacent codes of 6 dB or
+more. The crossing rows hold at the slow corners with low resistors: load drop 0.50 V and switch drive
+1.12 V at ss_hot, 0.30 V and 1.32 V at ss_cold. ``signoff run signoff/dmgtr.toml`` in the same run passes
+DRC and LVS on the drawn core and gives iip3_improvement_core from 5.96 dB (ss_cold) to 11.68 dB (tt) at
+the five corners.
 
-CMRR is the DMGTR stage's differential gain over its common-mode gain at 570 MHz. It is only 7 to 8 dB,
-because the pseudo-differential auxiliary pair has no tail and passes the common mode at its full gm. No
-row judges it.
+The rows gain_max and function miss at ss_cold, ss_hot and ff_hot_lowv, and nf at ss_hot and
+ff_hot_lowv. On the schematic the lowest gain over the whole grid was 17.25 dB and the highest NF 5.76 dB
+(runs/crossings, commit e32d978). The drawn core loads its outputs with about 1.4 pF more differential capacitance than
+the schematic, which costs 1.5 to 2.5 dB at 670 MHz (see the drawn core and the rows missed). Against the
+typical budget (19 dB, -5.6 dBm, NF 4.5 dB, 35 mW) the chain at tt has 2.3 dB less gain, 3.1 dB more IIP3,
+0.5 dB more NF and 2 mW more power.
+
+CMRR is the DMGTR stage's differential gain over its common-mode gain at 570 MHz, with the trimmed code
+and with the auxiliary pair off. It stays within 2.3 to 4.0 dB of the plain stage at every corner, inside
+the 5 dB budget. The plain stage itself reaches only 11.5 to 13.3 dB, because the extracted tail node
+carries about 0.67 pF (RV3).
 
 Mu stays above 1 at every corner and both codes. Its minimum lies at 10 GHz, where both ports are nearly
 lossless capacitances and mu tends to one over the magnitude of S22 from above.
 
-The plots in doc/plots come from the same run's ngspice output at tt (``make plots``): gain by code at
-570 MHz (steps bench), gain over the band at five codes (ac bench), and the improvement by auxiliary code
-(trim bench). doc/plots/gm_id.png shows ID/W against gm/ID at L 0.15 from ``make gmid``.
+The plots gain_by_code, gain_over_band and improvement_by_code in doc/plots come from this run's
+ngspice output at tt (``make plots``, extracted core). gm_id.png is from ``make gmid`` and
+dmgtr_core.png is drawn by ``make core-plot`` from the built GDS of the core.
+
+Revision after the first circuit
+================================
+
+The first circuit met every row at tt but not over the specification's range. At the slow corners it
+missed the gain by 0.3 dB and the NF by 1 dB, and at ff, 1.62 V, 105 C with low passives it gave 15.1 dB
+of gain, 7.2 dB of NF and 3.5 dB of DMGTR improvement. The causes were the 1.86 pF that the DMGTR input
+put on each balun output, an auxiliary pair that carried 30% of the stage's gm, and an auxiliary code
+that lost its match when hot. We changed three blocks.
+
+- Balun. With less load capacitance behind it, the CG load went from 144 to 292 ohm and the CS side
+  followed it, so the uncancelled load noise fell and the balun gives about 16 dB in place of 12 dB.
+- DMGTR stage. The auxiliary pair is now NMOS, sources at VSS and drains on the outputs, where the first
+  circuit had PMOS devices of five times the width. The main pair runs at 26 mS per side, its gates are
+  biased from a fraction of the stage's own output level, 0.3 pF capacitors from each input to the
+  in-phase output neutralise the Miller load, and a fixed resistor across the outputs takes 4.6 dB off
+  the stage gain so that the auxiliary drains keep their headroom behind the higher balun gain.
+- Auxiliary DAC. A PMOS binary DAC feeds an NMOS diode replica of the auxiliary device, whose drain is
+  held at a copy of the output level by a cascode, so the copy ratio holds within 1.3% at every corner.
+
+The polarity of the auxiliary pair and the new gate bias change the stage's architecture, so the changed
+plan was reviewed before the design by a reviewer who saw only the specification and that plan. Its
+findings CV1 to CV7 are in the design review table with what we did about each. The main ones shaped the
+design: the output level spreads 1.8 times over temperature under the constant-gm bias (CV2), the
+auxiliary devices need 250 to 300 um to cancel at a small share (CV4), and a PTAT share in the DAC cannot
+follow the cancellation optimum, which calls for more current when cold (CV7).
+
+We keep the balun's higher gain because it is what brings the NF under 6 dB at the hot corners. It costs
+chain IIP3 (-4.3 dBm at tt against -1.4 dBm before) and moves the weak point of the cancellation to the
+cold, high-resistor, low-supply corner, where the output level is lowest.
+
+Crossings
+=========
+
+``make crossings`` runs the whole chain's shortest benches (ac, noise, dmgtr and twotone) once at every
+point of the grid: tt, ss and ff, 1.62 and 1.98 V, -40 and 105 C, with the resistor and capacitor
+models at their low and at their high side, 24 points. It writes a configuration with the grid as its
+corners (build/crossings/grid.toml, cells and benches as in signoff/codgm3.toml), runs it with
+``signoff sim`` and tabulates every printed figure under runs/crossings, failed runs included. A point is
+named by process, supply (lv 1.62 V, hv 1.98 V), temperature and passives.
+
+The table is the run recorded in runs/crossings (commit e32d978, every block schematic with its
+estimated wire loads, 7 jobs). A figure marked "miss" is outside the revision's budget (gain 16.5 dB,
+NF 5.5 dB, improvement 5 dB, IIP3 -10 dBm, S11 -9 dB). No figure misses a row of the specification.
+
+.. list-table:: Whole chain over the grid (make crossings, schematic)
+   :header-rows: 1
+   :widths: 22 9 9 9 9 9 11 9 9
+
+   * - Point
+     - gain (dB)
+     - S11 (dB)
+     - CMRR on (dB)
+     - CMRR off (dB)
+     - NF (dB)
+     - improvement (dB)
+     - IIP3 (dBm)
+     - tone gain (dB)
+   * - tt_lv_cold_rlow
+     - 17.52
+     - -14.60
+     - 10.58
+     - 14.65
+     - 4.30
+     - 6.72
+     - -5.01
+     - 17.27
+   * - tt_lv_cold_rhigh
+     - 17.89
+     - -14.11
+     - 9.53
+     - 15.65
+     - 4.21
+     - 4.84 (miss)
+     - -9.24
+     - 17.47
+   * - tt_lv_hot_rlow
+     - 17.77
+     - -14.82
+     - 9.60
+     - 12.98
+     - 5.66 (miss)
+     - 19.04
+     - -1.08
+     - 17.67
+   * - tt_lv_hot_rhigh
+     - 18.20
+     - -13.60
+     - 9.07
+     - 14.50
+     - 5.60 (miss)
+     - 11.61
+     - -3.65
+     - 18.08
+   * - tt_hv_cold_rlow
+     - 19.62
+     - -13.60
+     - 11.15
+     - 15.74
+     - 3.98
+     - 16.38
+     - -2.65
+     - 19.47
+   * - tt_hv_cold_rhigh
+     - 20.37
+     - -14.51
+     - 9.83
+     - 16.33
+     - 3.82
+     - 8.55
+     - -8.03
+     - 20.11
+   * - tt_hv_hot_rlow
+     - 19.29
+     - -14.32
+     - 10.39
+     - 14.47
+     - 5.38
+     - 9.46
+     - 1.01
+     - 19.22
+   * - tt_hv_hot_rhigh
+     - 19.93
+     - -14.19
+     - 9.37
+     - 15.25
+     - 5.25
+     - 7.44
+     - -2.32
+     - 19.85
+   * - ss_lv_cold_rlow
+     - 17.36
+     - -14.60
+     - 10.82
+     - 14.19
+     - 4.37
+     - 6.16
+     - -5.56
+     - 17.07
+   * - ss_lv_cold_rhigh
+     - 17.88
+     - -13.82
+     - 9.45
+     - 15.62
+     - 4.26
+     - 5.11
+     - -9.25
+     - 17.47
+   * - ss_lv_hot_rlow
+     - 17.61
+     - -14.76
+     - 9.65
+     - 12.32
+     - 5.76 (miss)
+     - 10.51
+     - -3.82
+     - 17.44
+   * - ss_lv_hot_rhigh
+     - 18.25
+     - -13.40
+     - 9.01
+     - 14.46
+     - 5.67 (miss)
+     - 10.16
+     - -4.43
+     - 18.12
+   * - ss_hv_cold_rlow
+     - 19.49
+     - -13.65
+     - 11.79
+     - 15.88
+     - 4.03
+     - 12.76
+     - -2.87
+     - 19.32
+   * - ss_hv_cold_rhigh
+     - 20.38
+     - -14.24
+     - 9.84
+     - 16.55
+     - 3.86
+     - 9.52
+     - -7.89
+     - 20.13
+   * - ss_hv_hot_rlow
+     - 19.19
+     - -14.28
+     - 10.99
+     - 14.58
+     - 5.47
+     - 12.41
+     - 0.51
+     - 19.11
+   * - ss_hv_hot_rhigh
+     - 20.01
+     - -13.97
+     - 9.41
+     - 15.48
+     - 5.33
+     - 6.30
+     - -1.98
+     - 19.94
+   * - ff_lv_cold_rlow
+     - 17.33
+     - -14.34
+     - 10.74
+     - 14.81
+     - 4.28
+     - 5.96
+     - -5.03
+     - 17.08
+   * - ff_lv_cold_rhigh
+     - 17.82
+     - -14.21
+     - 9.26
+     - 15.55
+     - 4.15
+     - 4.55 (miss)
+     - -9.27
+     - 17.42
+   * - ff_lv_hot_rlow
+     - 17.25
+     - -14.58
+     - 9.80
+     - 13.27
+     - 5.75 (miss)
+     - 11.61
+     - -0.54
+     - 17.15
+   * - ff_lv_hot_rhigh
+     - 17.79
+     - -13.49
+     - 8.78
+     - 14.41
+     - 5.65 (miss)
+     - 11.54
+     - -2.98
+     - 17.69
+   * - ff_hv_cold_rlow
+     - 19.50
+     - -13.27
+     - 11.13
+     - 15.55
+     - 3.95
+     - 11.57
+     - -2.93
+     - 19.34
+   * - ff_hv_cold_rhigh
+     - 20.38
+     - -14.48
+     - 9.50
+     - 16.07
+     - 3.74
+     - 8.05
+     - -8.19
+     - 20.12
+   * - ff_hv_hot_rlow
+     - 18.78
+     - -14.14
+     - 10.33
+     - 14.29
+     - 5.43
+     - 16.86
+     - 0.18
+     - 18.70
+   * - ff_hv_hot_rhigh
+     - 19.55
+     - -14.05
+     - 9.00
+     - 14.98
+     - 5.26
+     - 8.17
+     - -2.31
+     - 19.48
+
+- NF misses the 5.5 dB budget at the hot points with 1.62 V (5.60 to 5.76 dB), where the balun alone
+  gives up to 4.3 dB and the constant-gm current is highest. The row's 6 dB holds everywhere.
+- The DMGTR improvement misses 5 dB at the cold, high-resistor, low-supply points (4.84 dB at tt and
+  4.55 dB at ff, 5.11 dB at ss). There the bias current is lowest, the output level is lowest and the
+  code trimmed at 27 C gives too little auxiliary current. The row's 4 dB holds. The same points give
+  the lowest IIP3 (-9.24 to -9.27 dBm against the -10 dBm row).
+- The worst gain is 17.25 dB (ff_lv_hot_rlow), inside the 16.5 dB budget on the schematic. The drawn
+  core takes about 1.5 dB more at 670 MHz (see the rows missed).
+
+The worst points are covered in CI by the corners ss_cold (ss, 1.62 V, -40 C, high passives) and
+ff_hot_lowv (ff, 1.62 V, 105 C, low passives), and tt_lv_cold_rhigh and ff_lv_cold_rhigh are listed
+here with their improvement.
 
 Sizing from the gm/ID tables
 ============================
@@ -160,161 +472,168 @@ A PMOS at L 0.15 carries about a fifth of an NMOS's current per width at the sam
 is about 8. The PMOS DMGTR core and the PMOS follower therefore cost width and capacitance, which is
 where the chain loses gain at 670 MHz (see below).
 
-DC levels at the four corners
+DC levels at the five corners
 =============================
 
 ``make dc`` runs one operating-point deck per block (benches/dc) at every corner, and one for the whole
-amplifier at gain code 13 and auxiliary code 16 with the real bias. The block decks use an ideal 50 uA
-bench source for IB. The tables below are its output at the committed schematics.
+amplifier at gain code 13 and auxiliary code 16 with the real bias. The balun deck takes IB from the bias
+cell, and the other block decks use an ideal 50 uA bench source for IB. The tables below are its output
+at the committed schematics.
 
 Generated by ``make dc`` (ngspice .op, schematic). Currents in A, a trailing u for microamperes.
 
 auxdac
 ------
 
-=========  ==========  ==========  ==========  ==========
-quantity           tt      ss_hot     ff_cold     ss_cold
-=========  ==========  ==========  ==========  ==========
-i_lsb          1.596u       1.57u      1.633u      1.546u
-i_replica      17.46u      17.28u      17.74u      17.07u
-i_supply       17.46u      17.27u      17.74u      17.07u
-v_ib           0.6025      0.5731      0.6295      0.6595
-v_vaux          1.034      0.9687       1.115       0.677
-=========  ==========  ==========  ==========  ==========
+===============  ==========  ==========  ==========  ==========  ==========
+quantity                 tt      ss_hot     ff_cold     ss_cold  ff_hot_lowv
+===============  ==========  ==========  ==========  ==========  ==========
+i_lsb                1.573u      1.567u      1.583u      1.522u      1.574u
+i_replica            12.58u      12.54u      12.67u      12.18u      12.59u
+i_supply             75.35u      75.06u      75.84u      73.15u      75.54u
+v_hold               0.4344      0.4965      0.3758      0.4484      0.4013
+v_ib                 0.6025      0.5731      0.6295      0.6595      0.5429
+v_replica_drain      0.4003      0.4623       0.347      0.4216      0.3578
+v_vaux               0.6191      0.5738      0.6582      0.6941      0.5361
+===============  ==========  ==========  ==========  ==========  ==========
 
 balun
 -----
 
-======================  ==========  ==========  ==========  ==========
-quantity                        tt      ss_hot     ff_cold     ss_cold
-======================  ==========  ==========  ==========  ==========
-i_cg                      0.001107    0.001037    0.001205      957.1u
-i_cs                      0.006389    0.006118    0.006822    0.005707
-i_cs_bias                   114.2u      109.8u      120.7u      101.6u
-i_ib_diode                     50u         50u         50u         50u
-i_pmos_mirror                 105u      103.8u      106.5u      101.3u
-i_replica                   53.82u       51.2u      57.06u      47.08u
-i_vdd                     0.007818     0.00747    0.008362    0.006964
-v_bmid                      0.3157       0.366      0.2863      0.2974
-v_gcc                        1.125        1.18       1.085       1.169
-v_gcg                        1.125        1.18       1.085       1.169
-v_gcs                       0.8051      0.7902      0.8036      0.8621
-v_grep                       1.125        1.18       1.085       1.169
-v_ib                        0.7646      0.7605      0.7721      0.8094
-v_mid                       0.3537      0.3885      0.3286      0.3176
-v_outn                        1.59       1.385       1.791       1.412
-v_outp                       1.641       1.444       1.834       1.467
-v_pbias                       1.25       1.115       1.399       0.876
-v_rfin                      0.4051      0.4487      0.3683      0.3866
-v_srep                      0.3941      0.4432      0.3488      0.3804
-vmargin_cascode              1.164      0.8925       1.419        1.03
-vmargin_cg                   1.167      0.9017       1.416       1.029
-vmargin_cs                    0.25       0.258      0.2608      0.2303
-vmargin_replica_source      0.5588      0.3068      0.7928      0.3632
-======================  ==========  ==========  ==========  ==========
+======================  ==========  ==========  ==========  ==========  ==========
+quantity                        tt      ss_hot     ff_cold     ss_cold  ff_hot_lowv
+======================  ==========  ==========  ==========  ==========  ==========
+gmid_cg                      16.98       14.35       18.39       22.04       13.84
+gmid_cs                      11.83       10.72       15.18       15.33       9.262
+i_cg                      0.001196    0.001118     0.00134      782.4u    0.001594
+i_cs                      0.007206    0.006899    0.007942    0.004756    0.009626
+i_cs_bias                   113.5u      108.6u      124.1u      73.67u      153.8u
+i_ib                        49.62u      49.39u      51.53u      35.66u      67.83u
+i_pmos_mirror               104.2u      102.6u      109.7u      72.72u      141.5u
+i_replica                   58.76u      55.66u      64.35u      38.26u      79.55u
+i_vdd                     0.008679    0.008283     0.00958    0.005723     0.01159
+v_bmid                      0.3177       0.367      0.2977      0.2226      0.3747
+v_gcc                        1.127       1.181       1.101        1.06       1.154
+v_gcg                        1.127       1.181       1.101        1.06       1.154
+v_gcg_below_vdd             0.6731      0.4394      0.8794      0.5601      0.4657
+v_gcs                       0.8043       0.789      0.8042       0.845      0.7674
+v_grep                       1.127       1.181       1.101        1.06       1.154
+v_ib                         0.764      0.7593      0.7743      0.7861      0.7524
+v_mid                       0.3438      0.3782      0.3322      0.2374      0.3969
+v_outn                       1.314       1.071       1.532       1.265       1.041
+v_outp                       1.452       1.235       1.654       1.368       1.206
+v_pbias                       1.25       1.116       1.397      0.8958       1.252
+v_rfin                      0.3981      0.4395      0.3724      0.2873      0.4743
+v_srep                      0.3911      0.4378      0.3577       0.281      0.4735
+vmargin_bias_cascode        0.4019      0.3097      0.4533      0.5604      0.2807
+vmargin_cascode             0.8947      0.5848       1.155      0.9698      0.5424
+vmargin_cg                  0.9814      0.6974       1.229       1.032      0.6347
+vmargin_cs                  0.2405      0.2483      0.2642      0.1578      0.2653
+vmargin_cs_bias             0.2145      0.2379      0.2292      0.1437      0.2424
+vmargin_cs_bias_source      0.8798      0.6986       1.073      0.6975      0.6883
+vmargin_replica_source      0.5572      0.3071      0.7764      0.4826      0.3013
+======================  ==========  ==========  ==========  ==========  ==========
 
 bias
 ----
 
-========  ==========  ==========  ==========  ==========
-quantity          tt      ss_hot     ff_cold     ss_cold
-========  ==========  ==========  ==========  ==========
-i_bal         49.47u      49.19u       51.4u      35.57u
-i_buf         48.48u       47.8u       50.7u      33.47u
-i_core        24.87u      24.76u      25.83u      17.86u
-i_dac         49.47u      49.19u       51.4u      35.57u
-i_dmg         48.48u       47.8u       50.7u      33.47u
-i_inject  1.278e-11u  2.173e-08u  4.778e-16u  1.141e-16u
-i_sense   1.314e-09u  5.092e-08u  1.968e-11u  2.697e-18u
-i_supply      148.7u      147.9u      154.4u        107u
-v_bal         0.8665      0.8758      0.8616      0.8545
-v_buf         0.4185       0.304      0.5424       0.218
-v_dac         0.8665      0.8758      0.8616      0.8545
-v_dmg         0.4185       0.304      0.5424       0.218
-v_run            1.8        1.62        1.98        1.62
-v_vn          0.6813      0.6634      0.7011      0.7133
-v_vp          0.6728      0.5932       0.767      0.4049
-v_vr         0.08883      0.1044      0.0771     0.07073
-========  ==========  ==========  ==========  ==========
+========  ==========  ==========  ==========  ==========  ==========
+quantity          tt      ss_hot     ff_cold     ss_cold  ff_hot_lowv
+========  ==========  ==========  ==========  ==========  ==========
+i_bal         49.47u      49.19u       51.4u      35.57u      67.48u
+i_buf         48.48u       47.8u       50.7u      33.47u      64.91u
+i_core        24.87u      24.76u      25.83u      17.86u      34.03u
+i_dac         49.47u      49.19u       51.4u      35.57u      67.48u
+i_dmg         48.48u       47.8u       50.7u      33.47u      64.91u
+i_inject  1.278e-11u  2.173e-08u  4.778e-16u  1.141e-16u  5.262e-08u
+i_sense   1.314e-09u  5.092e-08u  1.968e-11u  2.697e-18u  1.337e-07u
+i_supply      148.7u      147.9u      154.4u        107u      203.1u
+v_bal         0.8665      0.8758      0.8616      0.8545      0.8956
+v_buf         0.4185       0.304      0.5424       0.218      0.2642
+v_dac         0.8665      0.8758      0.8616      0.8545      0.8956
+v_dmg         0.4185       0.304      0.5424       0.218      0.2642
+v_run            1.8        1.62        1.98        1.62        1.62
+v_vn          0.6813      0.6634      0.7011      0.7133      0.6546
+v_vp          0.6728      0.5932       0.767      0.4049       0.589
+v_vr         0.08883      0.1044      0.0771     0.07073      0.1094
+========  ==========  ==========  ==========  ==========  ==========
 
 codgm3
 ------
 
-============  ==========  ==========  ==========  ==========
-quantity              tt      ss_hot     ff_cold     ss_cold
-============  ==========  ==========  ==========  ==========
-i_supply         0.01827     0.01741     0.02056     0.01128
-v_balun_outn       1.591       1.387       1.785       1.468
-v_balun_outp       1.642       1.446       1.831       1.505
-v_dmgtr_outn      0.3354      0.3718      0.3367      0.2176
-v_dmgtr_outp      0.3354      0.3718      0.3367      0.2176
-v_dmgtr_tail           1      0.9281       1.067        1.09
-v_ib_bal           0.764      0.7593      0.7743      0.7861
-v_ib_buf           0.801       0.737      0.8835      0.5073
-v_ib_dac          0.6024      0.5726      0.6311      0.6448
-v_ib_dmg           0.801       0.737      0.8835      0.5073
-v_outn              1.13       1.102        1.16       1.184
-v_outp              1.13       1.102        1.16       1.184
-v_rfin            0.4026      0.4441      0.3772      0.2901
-v_vaux             1.012      0.9416       1.096       0.675
-============  ==========  ==========  ==========  ==========
+============  ==========  ==========  ==========  ==========  ==========
+quantity              tt      ss_hot     ff_cold     ss_cold  ff_hot_lowv
+============  ==========  ==========  ==========  ==========  ==========
+i_supply         0.02024     0.01948     0.02188     0.01263     0.02761
+v_balun_outn       1.314       1.071       1.532       1.265       1.041
+v_balun_outp       1.452       1.235       1.654       1.368       1.206
+v_dmgtr_outn      0.4093      0.4686      0.3626      0.2698       0.501
+v_dmgtr_outp      0.4093      0.4686      0.3626      0.2698       0.501
+v_dmgtr_tail       1.239       1.199       1.275       1.254       1.165
+v_ib_bal           0.764      0.7593      0.7743      0.7861      0.7524
+v_ib_buf           0.801       0.737      0.8835      0.5073      0.7524
+v_ib_dac          0.6024      0.5726      0.6311      0.6448      0.5634
+v_ib_dmg          0.7362      0.6617      0.8281       0.457      0.6714
+v_outn             1.194       1.188       1.182       1.231       1.066
+v_outp             1.194       1.188       1.182       1.231       1.066
+v_rfin            0.3981      0.4395      0.3724      0.2873      0.4743
+v_vaux             0.651      0.6122      0.6862        0.71      0.5897
+============  ==========  ==========  ==========  ==========  ==========
 
 dmgtr
 -----
 
-==============  ==========  ==========  ==========  ==========
-quantity                tt      ss_hot     ff_cold     ss_cold
-==============  ==========  ==========  ==========  ==========
-i_aux               297.1u      232.6u      493.1u      221.7u
-i_main            0.002176    0.002175    0.002185    0.001827
-i_supply          0.005609    0.005348    0.006411    0.004608
-i_tail            0.002176    0.002175    0.002185    0.001827
-v_aux_gate           1.034      0.9687       1.115       0.677
-v_ib                0.8014      0.7368      0.8869      0.4827
-v_main_gate              0           0           0           0
-v_outn              0.3093      0.3481       0.296      0.2805
-v_outp              0.3093      0.3481       0.296      0.2805
-v_switch_drive       1.491       1.272       1.684        1.34
-v_tail              0.9986      0.9273        1.06       1.121
-v_vaux               1.034      0.9687       1.115       0.677
-vmargin_main        0.4925      0.3498       0.597      0.6793
-vmargin_tail         0.667      0.5356      0.8056       0.385
-==============  ==========  ==========  ==========  ==========
+==============  ==========  ==========  ==========  ==========  ==========
+quantity                tt      ss_hot     ff_cold     ss_cold  ff_hot_lowv
+==============  ==========  ==========  ==========  ==========  ==========
+aux_copy_ratio       1.011       1.013       1.003      0.9945       1.013
+aux_share          0.09837     0.09412       0.101      0.1086     0.09065
+gm_aux            0.002857    0.002338     0.00342    0.003276     0.00234
+gm_main            0.02619      0.0225     0.03046      0.0269     0.02347
+i_aux               127.2u        127u        127u      121.1u      127.6u
+i_main            0.003514    0.003429    0.003578    0.002959     0.00366
+i_supply          0.007153    0.006982    0.007282    0.006041     0.00745
+i_tail            0.003514    0.003429    0.003578    0.002959     0.00366
+v_aux_gate          0.6191      0.5738      0.6582      0.6941      0.5361
+v_ib                0.7361      0.6607      0.8319      0.4253      0.7102
+v_main_gate         0.1958      0.2253      0.1668      0.1816      0.1821
+v_outn              0.4247      0.4893      0.3615      0.3936      0.3952
+v_outp              0.4247      0.4893      0.3615      0.3936      0.3952
+v_sense             0.1958      0.2253      0.1668      0.1816      0.1821
+v_switch_drive       1.375       1.131       1.619       1.226       1.225
+v_tail               1.246        1.21        1.27       1.347       1.068
+v_vaux              0.6191      0.5738      0.6582      0.6941      0.5361
+vmargin_main        0.5813      0.4455      0.7015      0.7549      0.3963
+vmargin_tail        0.3721      0.1998      0.5546      0.1156      0.3457
+==============  ==========  ==========  ==========  ==========  ==========
 
 obuf
 ----
 
-==============  ==========  ==========  ==========  ==========
-quantity                tt      ss_hot     ff_cold     ss_cold
-==============  ==========  ==========  ==========  ==========
-i_boost_p           462.8u      459.8u      469.6u      373.4u
-i_follow_n        0.002163     0.00215    0.002195    0.001746
-i_follow_p        0.002163     0.00215    0.002195    0.001746
-i_source_p        0.001701     0.00169    0.001725    0.001373
-i_supply          0.004377     0.00435    0.004439    0.003542
-v_boost_p           0.8014      0.7368      0.8869      0.4827
-v_ib                0.8014      0.7368      0.8869      0.4827
-v_inp                 0.27        0.27        0.27        0.27
-v_outn               1.073       1.012       1.102       1.255
-v_outp               1.073       1.012       1.102       1.255
-vdsat_source_p      0.1334      0.1561      0.1129       0.113
-vsd_source_p        0.7273      0.6081      0.8779      0.3651
-vsg_diode           0.9986      0.8832       1.093       1.137
-vsg_follow_p        0.8027      0.7419      0.8321      0.9849
-==============  ==========  ==========  ==========  ==========
+==============  ==========  ==========  ==========  ==========  ==========
+quantity                tt      ss_hot     ff_cold     ss_cold  ff_hot_lowv
+==============  ==========  ==========  ==========  ==========  ==========
+i_boost_p           462.8u      459.8u      469.6u      373.4u      491.6u
+i_follow_n        0.002163     0.00215    0.002195    0.001746    0.002298
+i_follow_p        0.002163     0.00215    0.002195    0.001746    0.002298
+i_source_p        0.001701     0.00169    0.001725    0.001373    0.001806
+i_supply          0.004377     0.00435    0.004439    0.003542    0.004646
+v_boost_p           0.8014      0.7368      0.8869      0.4827       0.784
+v_ib                0.8014      0.7368      0.8869      0.4827       0.784
+v_inp                 0.27        0.27        0.27        0.27        0.27
+v_outn               1.073       1.012       1.102       1.255      0.8421
+v_outp               1.073       1.012       1.102       1.255      0.8421
+vdsat_source_p      0.1334      0.1561      0.1129       0.113      0.1548
+vsd_source_p        0.7273      0.6081      0.8779      0.3651      0.7779
+vsg_diode           0.9986      0.8832       1.093       1.137       0.836
+vsg_follow_p        0.8027      0.7419      0.8321      0.9849      0.5721
+==============  ==========  ==========  ==========  ==========  ==========
 
-The DMGTR load drop is 0.31 V at tt and 0.35 V at ss_hot, so the shunt switches keep 1.27 V of gate drive
-or more (DR4). At ss_cold RFIN sits at 0.29 V and the CG gate 0.45 V below the supply (DR7).
 
-Crossings
-=========
-
-Each block's shortest bench was run once, outside CI, at the crossings ss_hot_rlow, ss_cold_rlow
-(slow transistors with low resistors at 1.62 V), ff_hot_lowv (fast and hot at 1.62 V) and ff_cold_rhigh
-(fast and cold with high resistors at 1.98 V). The block sections give the figures. The crossing of slow
-transistors with low resistors is kept as two rows of our own configuration (crossing_drop and
-crossing_switch_drive), run by the crossing bench at ss_hot and ss_cold with the corner's resistor and
-capacitor files swapped to the low side.
+The DMGTR load drop is 0.41 V at tt and 0.47 V at ss_hot in the whole amplifier, and 0.50 V at
+ff_hot_lowv, where the shunt switches keep 1.12 V of gate drive. At ss_cold the outputs sit at 0.27 V,
+the lowest level of the five corners, which is why the auxiliary drains need the gain trim there. RFIN
+sits at 0.29 V at ss_cold and the CG gate 0.56 V below VDD (DR7).
 
 Balun
 =====
@@ -322,10 +641,13 @@ Balun
 The balun turns the single-ended 50 ohm input into the differential signal that drives the DMGTR stage.
 An NMOS common-gate (CG) device matches the pin and drives OUTP in phase with RFIN. Beside it, a
 cascoded common-source (CS) device with about four times the CG transconductance takes its gate signal
-from RFIN through a coupling capacitor and drives OUTN in antiphase. Because the CG channel noise
-appears in phase at both outputs, it largely cancels in the differential output, and so does the CG
-distortion. Both outputs are AC-coupled into the DMGTR stage, so their DC level only has to keep the
-devices in saturation.
+from RFIN through a coupling capacitor and drives OUTN in antiphase. The CG channel noise appears in
+phase at both outputs and cancels in the differential output, and so does the CG distortion. Both outputs
+are AC-coupled into the DMGTR stage, so their DC level only has to keep the devices in saturation.
+
+This is the second balun. The first one was sized for 0.7 pF of DMGTR input per side and a 144 ohm CG
+load. With the revised DMGTR input of at most 0.9 pF per side we raised the CG load to 292 ohm and the CS
+side with it, which lowers the uncancelled load noise and raises the gain.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -345,56 +667,56 @@ devices in saturation.
      - CG source, 50 ohm to the pin through the off-chip capacitor, 0.40 V DC at tt
    * - OUTP
      - output
-     - CG drain, in phase with RFIN, 1.64 V DC at tt
+     - CG drain, in phase with RFIN, 1.45 V DC at tt
    * - OUTN
      - output
-     - CS cascode drain, in antiphase, 1.59 V DC at tt
+     - CS cascode drain, in antiphase, 1.31 V DC at tt
    * - IB
      - bias input
-     - 50 uA from the bias block into an NMOS diode to VSS
+     - IB_BAL of the bias block (50 uA at tt) into an NMOS diode to VSS
 
 Circuit
 -------
 
-RFIN sits on a res_high_po sink of 366 ohm to VSS. We use a resistor rather than a transistor because
-its noise current at a given current is 4kT I/V, while a saturated transistor at the same voltage gives
-4kT gamma (gm/ID) I, which is larger for any gm/ID that leaves it saturated at 0.4 V. The sink noise is
-not cancelled and counts fully in the NF. We set RFIN to 0.40 V at tt rather than 0.25 V because every
-0.1 V on RFIN removes about 0.15 dB of NF, and at 0.40 V the CG gate still sits 0.45 V below VDD at
-ss_cold. The CG device is in an isolated p-well with its body at RFIN, so it has no body effect and its
-gate needs only about 0.72 V above RFIN.
+The balun's noise factor has five parts that matter: the CS device, the CG load, the RFIN sink, the
+uncancelled CG noise and the CS load. With the CG transconductance fixed by the match, the CG load term
+falls as 1/R_P once the CS gain is raised with it, because the differential gain rises in proportion to
+R_P. The CG load is therefore set by the gain roll-off that we accept in the band, and the CS load follows
+it so that both sides give about the same gain. That keeps the CG noise cancelled (0.09 of the noise factor
+at tt, against 0.14 in the first balun).
+
+RFIN sits on a res_high_po sink of 333 ohm to VSS. A resistor makes less noise current than a saturated
+transistor at the same voltage and current, because its noise current is 4kT I/V while the transistor
+gives 4kT gamma (gm/ID) I. The sink noise is not cancelled and counts fully. We keep RFIN at 0.40 V at tt,
+where the CG gate still sits 0.56 V below VDD at ss_cold. The CG device is in an isolated p-well with its
+body at RFIN, so it has no body effect.
 
 The CG gate is biased by a replica. XMREP is one twentieth of the CG device with its body at its own
 source, and its sink is five unit resistors in series where the real sink is four of the same units in
-parallel. XMP3 feeds it 54 uA, so its source sits at the RFIN level and its gate gives the CG gate bias
-through 19 kohm and 4 pF. Resistor spread, temperature and supply therefore move the replica and the
-CG stage together. The large source resistance also degenerates the current ratio, so the different drain
-voltages of the CG device (1.2 V) and the replica (0.7 V) shift the CG current by only a few percent.
+parallel. XMP3 feeds it 59 uA, so its source sits at the RFIN level and its gate gives the CG gate bias
+through 19 kohm and 4 pF. The CG current is 1.2 mA at tt, 10 % more than in the first balun. The extra
+transconductance keeps the input conductance up at the slow, hot corner with high resistors, where the
+constant-gm reference leaves the CG device at gm/ID 14 and S11 was closest to its limit.
 
 The CS gate has its own bias. XMB takes IB, XMN2 and the PMOS mirror return 114 uA into XMB2, and XMCS is
-54 copies of XMB2 at about 15 uA/um. Without a cascode the short CS device drew 1.5 times its ratio (10.9 mA
-instead of 7.2 mA) because its drain sat 0.8 V above that of its bias diode. The cascode XMCC now holds
-the CS drain near 0.35 V, and XMBC holds XMB2 at the same drain voltage, so the ratio holds over supply
-and corners. The cascode gate is the replica node through its own 19 kohm and 1.8 pF, which makes the CS
-drain track the RFIN level.
+62 copies of XMB2. The cascode XMCC holds the CS drain near 0.34 V, and XMBC holds XMB2 at the same drain
+voltage, so the ratio holds over supply and corners. The cascode gate is the replica node through its own
+19 kohm and 1.8 pF, which makes the CS drain track the RFIN level.
 
-The two outputs see the same 0.7 pF of DMGTR input but very different load resistances (144 ohm on
-OUTP, 33 ohm on OUTN). XCP adds 1.9 pF on OUTN so that both poles sit near 1.1 GHz. The phase balance is
-then within 0.3 degree at tt from 470 to 670 MHz.
-
-We give the CG side more gain (6.8 dB) than the CS side (5.2 dB). The CS device is the largest source of
-both noise and distortion in the stage, and each dB moved to the CG side lowers both, until the CG noise
-stops cancelling. At the chosen split the amplitude imbalance is 1.6 dB at tt.
+The two outputs carry 0.9 pF of DMGTR input each but very different load resistances (292 ohm on OUTP,
+68 ohm on OUTN). XCP adds 2.2 pF on OUTN so that the two poles coincide. The differential gain is 18.9 dB
+at 100 MHz and falls 3 dB at 680 MHz (.ac from 20 MHz to 5 GHz at tt, block fixture), so the band loses
+1.3 dB from 470 to 670 MHz. Noise that enters at either output rolls off with the signal, so the NF does
+not depend on where the poles sit as long as they match.
 
 Devices
 -------
 
-Sizes come from the gm/ID tables. Every MOSFET keeps 8 um or more of total width and at most 1000 um,
-because the kit bins the NFET and PFET models on total width. Multi-finger devices below 7 um fall into
-bins that give wrong currents (a 6 um device in two fingers at L 0.15 carries 1.9 uA/um where the same
-fingers in a wide device carry 21.7 uA/um), and devices above 1010 um find no model.
+Every MOSFET keeps 8 um or more of total width and at most 1000 um, because the kit bins the NFET and PFET
+models on total width. Junction areas come from the finger count (ad = as = 0.29 W (nf+1)/(2 nf),
+pd = ps = 2 ad/0.29 + 0.29 (nf+1)).
 
-.. list-table:: Transistors, operating point at tt (ngspice .op at tt, schematic)
+.. list-table:: Transistors, operating point at tt (.op with benches/dc/balun.sp, schematic)
    :header-rows: 1
    :widths: 12 22 14 30 22
 
@@ -405,59 +727,59 @@ fingers in a wide device carry 21.7 uA/um), and devices above 1010 um find no mo
      - Current
    * - XMCG
      - 256 / 40 / 0.18
-     - 17
+     - 17.0
      - CG input device
-     - 1.11 mA
+     - 1.20 mA
    * - XMREP
      - 12.8 / 2 / 0.18
-     - 17
+     - 17.2
      - CG replica
-     - 54 uA
+     - 59 uA
    * - XMCS
-     - 432 / 108 / 0.15
-     - 12
+     - 496 / 124 / 0.15
+     - 11.8
      - CS input device
-     - 6.39 mA
+     - 7.21 mA
    * - XMCC
-     - 648 / 162 / 0.15
-     - 14
+     - 744 / 186 / 0.15
+     - 13.7
      - CS cascode
-     - 6.39 mA
+     - 7.21 mA
    * - XMB2
      - 8 / 2 / 0.15
-     - 12
+     - 11.9
      - CS bias copy
      - 114 uA
    * - XMBC
      - 12 / 3 / 0.15
-     - 14
+     - 13.6
      - cascode of the bias copy
      - 114 uA
    * - XMB
      - 8 / 2 / 0.5
-     - 12
+     - 11.8
      - IB diode
      - 50 uA
    * - XMN2
      - 16 / 4 / 0.5
-     - 12
+     - 11.7
      - mirror into the PMOS diode
-     - 105 uA
+     - 104 uA
    * - XMP1
      - 320 / 40 / 1 (lvt)
-     - 13
+     - 13.0
      - PMOS diode
-     - 105 uA
+     - 104 uA
    * - XMP2
      - 320 / 40 / 1 (lvt)
-     - 13
+     - 12.7
      - source into the CS bias
      - 114 uA
    * - XMP3
-     - 160 / 20 / 1 (lvt)
-     - 13
+     - 176 / 22 / 1 (lvt)
+     - 13.0
      - source into the replica
-     - 54 uA
+     - 59 uA
 
 .. list-table:: Passive parts (values at tt)
    :header-rows: 1
@@ -467,17 +789,17 @@ fingers in a wide device carry 21.7 uA/um), and devices above 1010 um find no mo
      - Make-up
      - Value
    * - RFIN sink
-     - 4 in parallel, w 2.85 l 11.6
-     - 366 ohm
+     - 4 in parallel, w 2.85 l 10.43
+     - 333 ohm
    * - replica sink
      - 5 in series of the same unit
-     - 7.32 kohm
+     - 6.66 kohm
    * - OUTP load
-     - 2 in parallel, w 5.73 l 3.8
-     - 144 ohm
+     - 2 in parallel, w 5.73 l 9.0
+     - 292 ohm
    * - OUTN load
-     - 6 in parallel, w 5.73 l 2.2
-     - 32.9 ohm
+     - 6 in parallel, w 5.73 l 5.86
+     - 67.5 ohm
    * - gate feeds XRB, XRG, XRC
      - w 0.69 l 40
      - 19.4 kohm each
@@ -488,76 +810,207 @@ fingers in a wide device carry 21.7 uA/um), and devices above 1010 um find no mo
      - MIM 45 x 45 and 30 x 30 um
      - 4.05 pF and 1.8 pF to VSS
    * - XCP (OUTN pole trim)
-     - MIM 31 x 31 um
-     - 1.9 pF to VSS
+     - MIM 33 x 33 um
+     - 2.2 pF to VSS
 
-Junction areas come from the finger count (ad = as = 0.29 W (nf+1)/(2 nf), pd = ps = 2 ad/0.29 + 0.29
-(nf+1)). Wire estimates of 10 to 20 fF sit on RFIN, the CS gate, the cascode source and both outputs.
+Wire estimates of 10 to 20 fF sit on RFIN, the CS gate, the cascode source and both outputs.
+
+Block fixture
+-------------
+
+The figures below come from a block fixture outside the project, on the schematic. It drives RFIN from a
+50 ohm source through an ideal 1 nF capacitor, with 0.3 pF of pad load at RFIN and 0.9 pF on each output.
+IB comes from the bias cell on its own supply, so IB tracks the corner as in the chain and the supply
+current is the balun's alone. The source resistor carries ``dtemp={16.85-temp}`` for a 290 K source.
+Gain is the differential output over the RFIN voltage, S11 is taken at the board side of the 1 nF
+capacitor, and NF is from .noise at the differential output over 470 to 670 MHz. IIP3 is
+Pin + (P_tone - P_IM3)/2 at the differential output for two tones of -25 dBm available power, one
+transient per tone pair, 1 us after 100 ns of settling on the 1 MHz grid with a 25 ps step, worst side.
+Amplitude balance is the magnitude of OUTP/OUTN, and phase balance is the phase of OUTP against the
+inverted OUTN.
 
 Results at tt
 -------------
 
-The block fixture drives RFIN from a 50 ohm source through an ideal 1 nF capacitor, with 0.3 pF of pad
-load at RFIN, 0.7 pF and 5 fF on each output, and an ideal 50 uA into IB. The source resistor carries
-``dtemp={16.85-temp}`` for a 290 K source. Gain is the differential output over the RFIN voltage. IIP3 is
-Pin + (P_tone - P_IM3)/2 at the differential output for two tones of -25 dBm available power, taken over
-1 us after 200 ns of settling on the 1 MHz grid, worst side.
-
-.. list-table:: Block budget at tt (schematic)
+.. list-table:: Block budget at tt (block fixture, schematic)
    :header-rows: 1
-   :widths: 30 18 18 34
+   :widths: 30 18 22 30
 
    * - Figure
      - Budget
      - Result
      - Run
-   * - gain, RFIN to differential
+   * - gain, RFIN to differential, lowest in band
      - 12 dB
-     - 12.07 dB at 570 MHz, 12.25 to 11.87 dB over 470 to 670 MHz
+     - 15.88 dB (17.16 dB at 470 MHz)
      - .ac at tt
+   * - NF, highest in band
+     - 4.5 dB at every grid point
+     - 3.49 dB (3.47 dB at 570 MHz)
+     - .noise at tt
    * - IIP3, pin-referred
      - +4 dBm
-     - +6.0 dBm (500/505 MHz), +5.8 dBm (665/670 MHz)
-     - two-tone transient at tt
-   * - NF
-     - 3.5 dB
-     - 4.21 dB at 570 MHz, 4.23 dB worst in band (missed)
-     - .noise at tt
-   * - supply current
-     - 8 mA
-     - 7.82 mA
-     - .op at tt
-   * - S11
-     - -9 dB (specification)
-     - -16.5 dB worst, at 670 MHz
+     - +7.6 dBm (500/505 MHz), +6.6 dBm (665/670 MHz)
+     - two-tone transients at tt
+   * - S11, highest in band
+     - -12 dB at every grid point
+     - -15.0 dB
      - .ac at tt
+   * - supply current
+     - 9 mA
+     - 8.68 mA
+     - .op at tt
    * - amplitude balance OUTP/OUTN
      -
-     - +1.68 dB (500 MHz), +1.61 dB (670 MHz)
+     - +0.50 dB (470 MHz), +0.35 dB (670 MHz)
      - .ac at tt
-   * - phase balance OUTP/OUTN
+   * - phase balance
      -
-     - 0.0 degree (500 MHz), +0.3 degree (670 MHz)
+     - -0.7 degree (470 MHz), +0.2 degree (670 MHz)
      - .ac at tt
 
-The NF misses its budget by 0.7 dB. The noise factor at 570 MHz (.noise at tt) is 2.64, made of the
-source (1), the OUTP load (0.60), the CS device (0.58), the uncancelled part of the CG device (0.16), the
-RFIN sink (0.14) and the OUTN load (0.14). Every poly resistor shows up in this breakdown, so the
-res_high_po noise is modelled. The kit's nfet_01v8 makes a drain noise of about 1.9 times 4kT gm at this
-bias at 570 MHz. About 1.5 of that is thermal noise and about 0.4 is flicker noise, which the model rolls
-off as 1/f^0.84 and so still carries at UHF. With that noise, the plan's 3.5 dB needs more CS current than
-the 8 mA budget allows. An earlier iteration with the CS widened to 8.5 mA (9.9 mA in all) still gave 3.9 dB (.noise at tt,
-schematic), and one with the CS in weak inversion (gm/ID 15) gave 4.1 dB but lost 4 dB of IIP3 and 3 dB
-of S11. The OUTP load term is fixed by the 12 dB gain, because the CG transconductance is fixed by the match.
+Noise breakdown
+---------------
 
-Corners
--------
+The breakdown comes from the per-device output noise that ngspice's .noise reports, each term divided by
+the source resistor's own output noise, so the terms add to the noise factor. Every poly resistor shows up
+in it, so the res_high_po noise is modelled. The worst point of the grid is ss_lv_hot_rlow at 470 MHz.
 
-The tables below are from the same fixture at the four corners and the four crossings, first with the
-bench IB held at 50 uA. Fixed IB is the harder case for gain and NF at the hot corners, because the
-constant-gm reference raises IB there.
+.. list-table:: Noise factor by source (.noise, block fixture, schematic)
+   :header-rows: 1
+   :widths: 40 20 20 20
 
-.. list-table:: DC levels with IB = 50 uA (ngspice .op with benches/dc/balun.sp, schematic)
+   * - Source
+     - tt, 570 MHz
+     - ss_lv_hot_rlow, 470 MHz
+     - first balun, tt, 570 MHz
+   * - 50 ohm source
+     - 1
+     - 1
+     - 1
+   * - XMCS, channel thermal
+     - 0.476
+     - 0.701
+     - 0.447
+   * - XMCS, flicker
+     - 0.139
+     - 0.161
+     - 0.133
+   * - XMCS, body resistance
+     - 0.014
+     - 0.022
+     - 0.011
+   * - OUTP load (XRLP)
+     - 0.254
+     - 0.351
+     - 0.585
+   * - RFIN sink (XRS)
+     - 0.156
+     - 0.221
+     - 0.141
+   * - XMCG, uncancelled
+     - 0.086
+     - 0.100
+     - 0.139
+   * - OUTN load (XRLN)
+     - 0.067
+     - 0.090
+     - 0.145
+   * - XRB, XMCC and the rest
+     - 0.03
+     - 0.05
+     - 0.03
+   * - noise factor (NF)
+     - 2.221 (3.47 dB)
+     - 2.698 (4.31 dB)
+     - 2.627 (4.19 dB)
+
+The first balun's column is the first circuit in the same fixture with 0.9 pF per output. The CG load
+term fell from 0.59 to 0.25 and the CS load term from 0.15 to 0.07, while the CS device now gives over half
+of the excess noise. About a fifth of the CS term is flicker noise, which the kit's nfet_01v8 model still
+carries at UHF. At ss_lv_hot_rlow the constant-gm reference raises IB to 70 uA and the CS current to
+9.5 mA, and the CS channel noise grows by more than the absolute temperature alone (0.70 against 0.48),
+which makes it the NF corner of the grid.
+
+Corners and grid
+----------------
+
+Every point of the 24-point grid and the five corners was run in the same fixture with IB from the bias
+cell. Points that share their models (ss_cold and ss_lv_cold_rhigh, for example) give the same figures.
+
+================  =======  ===========  =============  =============  ========  =======  ======================  ======================
+point             IB (uA)  supply (mA)  gain 470 (dB)  gain 670 (dB)  S11 (dB)  NF (dB)  amplitude 470/670 (dB)  phase 470/670 (degree)
+================  =======  ===========  =============  =============  ========  =======  ======================  ======================
+tt                49.6     8.68         17.16          15.88          -15.0     3.49     +0.50 / +0.35           -0.7 / +0.2
+ss_hot            49.4     8.28         16.58          14.94          -13.7     4.16     -0.42 / -0.49           +1.3 / +2.6
+ff_cold           51.5     9.58         18.00          17.10          -14.1     2.93     -0.53 / -0.74           -2.9 / -2.9
+ss_cold           35.7     5.72         16.47          14.93          -14.4     2.98     +0.50 / +0.44           +1.4 / +2.8
+ff_hot_lowv       67.8     11.59        16.59          15.59          -14.6     4.25     +1.22 / +1.00           -2.6 / -2.3
+ff_hv_cold_rhigh  36.6     7.05         17.89          16.47          -14.3     2.65     -0.80 / -0.83           +0.9 / +1.7
+ff_hv_cold_rlow   51.5     9.58         18.00          17.10          -14.1     2.93     -0.53 / -0.74           -2.9 / -2.9
+ff_hv_hot_rhigh   50.0     9.69         17.21          15.70          -14.1     3.89     +0.70 / +0.67           +1.2 / +2.2
+ff_hv_hot_rlow    70.4     13.13        17.34          16.36          -14.2     4.13     +1.19 / +0.97           -2.7 / -2.5
+ff_lv_cold_rhigh  34.8     5.89         16.71          15.26          -13.6     2.78     -0.75 / -0.80           +0.9 / +1.9
+ff_lv_cold_rlow   49.0     8.08         16.97          16.05          -14.7     2.99     -0.53 / -0.75           -2.9 / -2.8
+ff_lv_hot_rhigh   48.2     8.50         16.38          14.85          -13.6     4.07     +0.77 / +0.73           +1.4 / +2.4
+ff_lv_hot_rlow    67.8     11.59        16.59          15.59          -14.6     4.25     +1.22 / +1.00           -2.6 / -2.3
+ss_hv_cold_rhigh  37.5     6.82         17.61          16.10          -15.1     2.82     +0.54 / +0.49           +1.4 / +2.6
+ss_hv_cold_rlow   53.0     9.33         17.83          16.84          -14.2     3.05     +1.04 / +0.82           -2.4 / -2.0
+ss_hv_hot_rhigh   51.3     9.34         17.37          15.74          -14.5     4.00     -0.31 / -0.37           +1.1 / +2.3
+ss_hv_hot_rlow    72.5     12.79        17.61          16.52          -15.2     4.20     +0.33 / +0.08           -2.9 / -2.4
+ss_lv_cold_rhigh  35.7     5.72         16.47          14.93          -14.4     2.98     +0.50 / +0.44           +1.4 / +2.8
+ss_lv_cold_rlow   50.4     7.91         16.81          15.80          -15.2     3.15     +1.00 / +0.76           -2.5 / -2.0
+ss_lv_hot_rhigh   49.4     8.28         16.58          14.94          -13.7     4.16     -0.42 / -0.49           +1.3 / +2.6
+ss_lv_hot_rlow    69.8     11.40        16.89          15.79          -15.5     4.31     +0.19 / -0.06           -2.7 / -2.2
+tt_hv_cold_rhigh  37.0     6.90         17.71          16.24          -14.7     2.74     +0.06 / +0.03           +1.4 / +2.4
+tt_hv_cold_rlow   52.3     9.41         17.89          16.94          -14.1     2.98     +0.40 / +0.19           -2.5 / -2.2
+tt_hv_hot_rhigh   50.6     9.44         17.34          15.76          -14.4     3.91     +0.17 / +0.13           +1.3 / +2.4
+tt_hv_hot_rlow    71.4     12.88        17.56          16.51          -14.7     4.13     +0.70 / +0.47           -2.6 / -2.3
+tt_lv_cold_rhigh  35.2     5.79         16.56          15.06          -14.1     2.89     +0.08 / +0.03           +1.4 / +2.6
+tt_lv_cold_rlow   49.7     7.97         16.87          15.90          -15.0     3.07     +0.40 / +0.17           -2.5 / -2.2
+tt_lv_hot_rhigh   48.8     8.35         16.55          14.95          -13.7     4.09     +0.12 / +0.07           +1.5 / +2.7
+tt_lv_hot_rlow    68.8     11.45        16.84          15.78          -15.1     4.25     +0.62 / +0.39           -2.5 / -2.0
+================  =======  ===========  =============  =============  ========  =======  ======================  ======================
+
+
+The NF stays under 4.5 dB everywhere, 4.31 dB at ss_lv_hot_rlow at worst. The lowest gain in the band is
+14.85 dB (ff_lv_hot_rhigh), 1.03 dB under the tt figure, and S11 is -13.6 dB at worst (ff_lv_hot_rhigh).
+The phase balance moves with the passive corner, by -2.9 to +2.8 degree, because XCP is a MIM capacitor
+while most of the OUTP capacitance is the fixed DMGTR input.
+
+.. list-table:: IIP3 by corner (two-tone transients, block fixture, schematic)
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - 500/505 MHz (dBm)
+     - 665/670 MHz (dBm)
+   * - tt
+     - +7.6
+     - +6.6
+   * - ss_hot
+     - +8.8
+     - +7.6
+   * - ff_cold
+     - +6.7
+     - +5.9
+   * - ss_cold
+     - +3.9
+     - +3.1
+   * - ff_hot_lowv
+     - +13.3
+     - +14.7
+   * - ff_hv_cold_rhigh
+     - +2.3
+     - +1.9
+
+IIP3 is lowest where IB is lowest (35 to 37 uA at the cold corners with high resistors). The CS device then
+sits at gm/ID 15, close enough to weak inversion that its gm3 grows. Only tt has a budget (+4 dBm).
+
+DC levels and headroom
+----------------------
+
+.. list-table:: DC levels with IB from the bias cell (.op with benches/dc/balun.sp, schematic)
    :header-rows: 1
    :widths: 16 10 10 10 10 10 10 12 12
 
@@ -571,263 +1024,220 @@ constant-gm reference raises IB there.
      - CG / CS (mA)
      - supply (mA)
    * - tt
-     - 0.405
-     - 1.125
-     - 0.805
-     - 0.354
-     - 1.641
-     - 1.590
-     - 1.11 / 6.39
-     - 7.82
-   * - ss_hot
-     - 0.449
-     - 1.180
-     - 0.790
-     - 0.388
-     - 1.444
-     - 1.385
-     - 1.04 / 6.12
-     - 7.47
-   * - ff_cold
-     - 0.368
-     - 1.085
+     - 0.398
+     - 1.127
      - 0.804
-     - 0.329
-     - 1.834
-     - 1.791
-     - 1.21 / 6.82
-     - 8.36
-   * - ss_cold
-     - 0.387
-     - 1.169
-     - 0.862
-     - 0.318
-     - 1.467
-     - 1.412
-     - 0.96 / 5.71
-     - 6.96
-   * - ss_hot_rlow
-     - 0.347
-     - 1.078
-     - 0.796
-     - 0.304
-     - 1.484
-     - 1.441
-     - 1.07 / 6.13
-     - 7.51
-   * - ss_cold_rlow
-     - 0.300
-     - 1.081
-     - 0.867
-     - 0.246
-     - 1.501
-     - 1.462
-     - 0.99 / 5.72
-     - 7.01
-   * - ff_hot_lowv
-     - 0.375
-     - 1.020
-     - 0.750
-     - 0.327
-     - 1.473
-     - 1.429
-     - 1.15 / 6.52
-     - 7.99
-   * - ff_cold_rhigh
-     - 0.471
-     - 1.190
-     - 0.795
-     - 0.421
-     - 1.795
-     - 1.730
-     - 1.16 / 6.84
-     - 8.33
-
-The bias branches stay within 13 % of their tt values at every corner (replica 47 to 57 uA, CS bias
-102 to 121 uA, PMOS diode 101 to 107 uA). The op deck prints these together with the drain-source margin
-over saturation of XMCG, XMCS, XMCC and XMP3.
-
-.. list-table:: Figures with IB = 50 uA (.ac, .noise and two-tone transient at each corner, schematic)
-   :header-rows: 1
-   :widths: 16 12 10 16 16 10 20
-
-   * - Corner
-     - gain 570 MHz (dB)
-     - S11 worst (dB)
-     - amplitude 500 / 670 (dB)
-     - phase 500 / 670 (degree)
-     - NF 570 MHz (dB)
-     - IIP3 500 / 670 MHz pair (dBm)
-   * - tt
-     - 12.07
-     - -16.5
-     - +1.68 / +1.61
-     - 0.0 / +0.3
-     - 4.21
-     - +6.0 / +5.8
+     - 0.344
+     - 1.452
+     - 1.314
+     - 1.20 / 7.21
+     - 8.68
    * - ss_hot
-     - 11.79
-     - -13.9
-     - +0.69 / +0.63
-     - +1.3 / +2.1
-     - 4.99
-     - +6.9 / +6.7
+     - 0.440
+     - 1.181
+     - 0.789
+     - 0.378
+     - 1.235
+     - 1.071
+     - 1.12 / 6.90
+     - 8.28
    * - ff_cold
-     - 12.58
-     - -16.2
-     - +0.74 / +0.66
-     - -1.4 / -1.6
-     - 3.43
-     - +4.4 / +4.3
+     - 0.372
+     - 1.101
+     - 0.804
+     - 0.332
+     - 1.654
+     - 1.532
+     - 1.34 / 7.94
+     - 9.58
    * - ss_cold
-     - 13.48
-     - -16.7
-     - +1.63 / +1.60
-     - +1.4 / +2.1
-     - 3.28
-     - +3.9 / +3.7
-   * - ss_hot_rlow
-     - 9.62
-     - -15.0
-     - +1.24 / +1.14
-     - -0.7 / -0.6
+     - 0.287
+     - 1.060
+     - 0.845
+     - 0.237
+     - 1.368
+     - 1.265
+     - 0.78 / 4.76
      - 5.72
-     - +10.6 / +10.2
-   * - ss_cold_rlow
-     - 11.32
-     - -17.0
-     - +2.21 / +2.13
-     - -0.7 / -0.6
-     - 3.83
-     - +6.8 / +6.4
    * - ff_hot_lowv
-     - 9.84
-     - -15.7
-     - +2.31 / +2.22
-     - -1.0 / -1.0
-     - 5.59
-     - +10.1 / +9.7
-   * - ff_cold_rhigh
-     - 14.71
-     - -16.1
-     - +0.01 / 0.00
-     - +0.8 / +1.3
-     - 2.95
-     - +3.1 / +3.0
+     - 0.474
+     - 1.154
+     - 0.767
+     - 0.397
+     - 1.206
+     - 1.041
+     - 1.59 / 9.63
+     - 11.59
 
-With a fixed IB the gain follows the resistor corner, because gm no longer tracks 1/R. To see the block
-as the constant-gm reference will feed it, we also ran every corner with the IB that keeps gm of XMB
-times R constant (a dc sweep of IB at each corner, schematic). That IB is 50, 50, 35, 84, 55, 75 and
-32 uA at ss_hot, ff_cold, ss_cold, ss_hot_rlow, ss_cold_rlow, ff_hot_lowv and ff_cold_rhigh. One .op run
-with the bias cell in the tree in place of the bench source gave IB_BAL of 50, 53, 36, 71, 52, 69 and
-37 uA at the same corners, so the stand-in is close.
-
-.. list-table:: Figures with the tracking IB (same runs, schematic)
+.. list-table:: Drain-source voltage over saturation (V), lowest over the corners and the grid
    :header-rows: 1
-   :widths: 16 10 12 10 10 16 12
+   :widths: 30 14 14 42
 
-   * - Corner
-     - IB (uA)
-     - gain 570 MHz (dB)
-     - S11 worst (dB)
-     - NF 570 MHz (dB)
-     - IIP3 500 / 670 MHz pair (dBm)
-     - supply (mA)
-   * - ss_hot
-     - 50
-     - 11.76
-     - -13.9
-     - 5.00
-     - +6.8 / +6.7
-     - 7.44
-   * - ff_cold
-     - 50
-     - 12.61
-     - -16.2
-     - 3.43
-     - +4.4 / +4.3
-     - 8.41
-   * - ss_cold
-     - 35
-     - 11.41
-     - -14.7
-     - 3.73
-     - +2.5 / +2.4
-     - 5.01
-   * - ss_hot_rlow
-     - 84
-     - 12.42
-     - -16.9
-     - 4.89
-     - +11.9 / +11.1
-     - 12.09
-   * - ss_cold_rlow
-     - 55
-     - 11.89
-     - -16.6
-     - 3.72
-     - +7.0 / +6.5
-     - 7.69
-   * - ff_hot_lowv
-     - 75
-     - 11.92
-     - -16.5
-     - 4.95
-     - +12.3 / +11.5
-     - 11.40
-   * - ff_cold_rhigh
-     - 32
-     - 12.40
-     - -15.0
-     - 3.31
-     - 0.0 / 0.0
-     - 5.65
+   * - Device
+     - ss_cold
+     - lowest
+     - where
+   * - XMCG
+     - 1.03
+     - 0.64
+     - ff_lv_hot_rlow
+   * - XMCS
+     - 0.158
+     - 0.155
+     - ss_lv_cold_rlow
+   * - XMCC
+     - 0.97
+     - 0.54
+     - ss_lv_hot_rlow
+   * - XMB2
+     - 0.144
+     - 0.142
+     - ss_lv_cold_rlow
+   * - XMBC
+     - 0.56
+     - 0.23
+     - ff_hv_hot_rhigh
+   * - XMP2
+     - 0.70
+     - 0.65
+     - ss_lv_hot_rlow
+   * - XMP3
+     - 0.48
+     - 0.25
+     - ss_lv_hot_rlow
+   * - XMREP
+     - 0.73
+     - 0.57
+     - ff_lv_hot_rhigh
 
-The gain then holds within 0.7 dB of 12 dB and the match stays below -13.9 dB everywhere. The NF is
-worst at the hot corners (5.0 dB), which leaves little room under the 6 dB row of the specification once
-the DMGTR stage adds its share. IIP3 is lowest at low IB (0 dBm at ff_cold_rhigh), where the CS device
-moves toward weak inversion and its gm3 turns positive.
+The grid minima come from .op at all 24 points in the block fixture. At ss_cold RFIN is at 0.29 V and the
+CG gate at 1.06 V, 0.56 V below the 1.62 V supply (DR7). The CG gate is closest to VDD at ss_lv_hot_rlow
+(0.40 V below). The larger loads cost DC headroom at the outputs only. OUTN is at 1.04 V at worst
+(ff_lv_hot_rlow), where the cascode still keeps 0.54 V over saturation. RFIN rises to 0.54 V at
+ff_hv_hot_rlow, because IB and the CG current rise with temperature under the constant-gm reference.
 
-Headroom
+In the chain
+------------
+
+The whole chain was run with ``signoff sim`` on the schematic, with the revised DMGTR stage as it then
+stood (NMOS auxiliary pair, 0.89 pF into each balun output at tt and code 13, measured with a differential
+.ac drive of the DMGTR cell alone).
+
+.. list-table:: Whole chain with the second balun (signoff sim, schematic)
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_hot_lowv
+     - ss_lv_hot_rlow
+   * - gain, ac bench (dB)
+     - 23.96
+     -
+     - 22.64
+     -
+   * - S11, ac bench (dB)
+     - -15.1
+     -
+     - -14.8
+     -
+   * - NF, noise bench (dB)
+     - 4.11
+     - 5.11
+     - 4.94
+     - 5.03
+   * - IIP3, twotone bench (dBm)
+     - -6.32
+     -
+     -
+     -
+   * - auxiliary code
+     - 12
+     - 9
+     - 15
+     - 12
+
+The NF now meets 5.5 dB at the points run, where the first balun gave 6.96 dB at ss_hot. The higher balun
+gain costs pin-referred IIP3, because the DMGTR stage sees 4 to 5 dB more signal. The chain reads
+-6.3 dBm at tt (-7.3 to -6.3 dBm over the ten mismatch samples), inside the specification's -10 dBm but
+0.7 dB short of the -5.6 dBm typical budget. The 252 ohm variant of the attempts below, run in a copy of
+the tree with the same DMGTR stage, gives -5.2 dBm and 23.1 dB at tt and 5.31 dB NF at ss_hot. We kept
+the 292 ohm load because NF is the row that failed and IIP3 still has 3.7 dB of margin to its row. The
+DMGTR stage can give back the 4 to 5 dB of gain that the chain has over its 19 dB budget.
+
+Attempts
 --------
 
-DR7 asked for the RFIN and CG gate levels at ss_cold. With 50 uA RFIN is at 0.387 V and the CG gate at
-1.169 V, 0.45 V below the 1.62 V supply. With the tracking IB of 35 uA they are 0.285 V and 1.050 V.
+Every attempt was run in the block fixture at tt on the schematic, and the promising ones at the hot
+corners and over the grid. R_P and R_N are the CG and CS loads.
 
-The tightest device at low supply is XMP3, the PMOS source that feeds the replica, because its drain
-is the CG gate level and that rises with IB times R. We swept IB from 30 to 100 uA at the 1.62 V corners
-(.op with benches/dc/balun.sp, schematic). XMP3 stays saturated up to 100 uA at ss_hot_rlow (0.065 V
-margin), ss_cold, ss_cold_rlow and ff_hot_lowv, and up to about 90 uA at ss_hot with high resistors
-(0.09 V margin at 75 uA). The CS device keeps at least 0.085 V over saturation at 30 uA. With the tracking
-IB the XMP3 margin is 0.16 V at ss_hot_rlow and 0.31 V at ss_hot, and the bias cell run gave 0.24 V at
-ss_hot_rlow. Our first PMOS mirror at gm/ID 10 had only 0.01 V left at ss_hot_rlow and 100 uA, so we
-widened it to gm/ID 13.
+- First balun with 0.9 pF per output. 11.58 dB lowest gain and 4.22 dB NF at tt, 5.13 dB NF at
+  ss_lv_hot_rlow, 10.98 dB gain at ss_cold. The 144 ohm CG load gives 0.59 of the noise factor.
+- R_P raised alone to 178 and 215 ohm. NF only 4.11 and 4.08 dB at tt, because OUTP then carried 3.1 to
+  4.5 dB more signal than OUTN and the CG noise stopped cancelling (0.26 and 0.38 of the noise factor).
+  R_N must rise with R_P.
+- R_P 178, 215 and 252 ohm with R_N raised to keep the sides within 1 dB (6.4 mA in the CS). 3.98, 3.80
+  and 3.69 dB at tt.
+- R_P 252 ohm with the CS at 7.2 mA. 3.55 dB at tt, but 4.37 dB at ss_lv_hot_rlow and -12.9 dB S11 at
+  ss_hot, both close to their limits. The CG device ran at gm/ID 14 there and the input conductance fell
+  to 15 mS. Raising the CG current 10 % moved S11 at ss_hot to -13.8 dB for 0.03 to 0.05 dB of NF.
+- CS at L 0.18 um with the same and with 20 % more width. 3.66 and 3.64 dB against 3.55 dB, because the
+  channel noise rose more than the flicker noise fell.
+- CS with 5 um fingers (620 um). 3.49 dB at tt but S11 -12.5 dB at ss_hot from the extra gate
+  capacitance behind XCC. Not kept.
+- CS with 3.5 um fingers. The bias copy fell to 7 um of total width, into the kit's wrong bin, and the
+  balun drew 19.5 mA. Rejected, and the 8 um rule stands.
+- CG at L 0.15 um, CG with 48 fingers, and XCC at 50 and 60 um with its bottom plate on the CS gate.
+  Each moved NF by 0.05 dB or less and cost S11, so none was kept.
+- R_P 292 ohm (the present design) and 333 ohm. 4.31 and 4.23 dB at worst over six points of the grid
+  (tt, ss_hot, ss_cold, ff_hot_lowv, ss_lv_hot_rlow and ff_hv_cold_rlow), with
+  15.9 and 16.5 dB lowest gain at tt. The larger load adds 0.6 dB of gain for 0.08 dB of NF, which the
+  chain's IIP3 does not afford.
 
 What was not run
 ----------------
 
-- No layout, extraction, mismatch or Monte Carlo run was made, and every figure above is schematic.
-- The signoff benches were not run on this block. The AC, noise and two-tone figures come from a block
-  fixture outside the project, and only the operating-point deck benches/dc/balun.sp is in the tree.
-- The balun was not simulated with the DMGTR stage behind it, so the 0.7 pF load stands in for its input.
+- No layout, extraction or mismatch run was made on the balun, and every figure above is schematic.
+- The AC, noise and two-tone figures of the block come from the block fixture outside the project. Only
+  the operating-point deck benches/dc/balun.sp is in the tree.
+- The chain was run at the points in the table only, with a DMGTR stage that was still being revised.
+  The twotone bench ran at tt only, and the ac and noise benches were not run at ff_cold and ss_cold.
+- Two-tone transients of the block were run at the five corners and ff_hv_cold_rhigh, not over the grid.
 - Large-signal compression, stability over a wide band and the CMRR of the pair were not checked.
-
 
 DMGTR stage and auxiliary DAC
 =============================
 
-The DMGTR stage is a PMOS main differential pair on a PMOS tail, with its loads to VSS, beside a
-pseudo-differential PMOS auxiliary pair whose sources sit on VDD. The main pair's transfer is compressive
-(negative gm3). The auxiliary devices run near threshold, where their transfer is expansive (positive
-gm3), so their drain currents added to the same loads cancel the main pair's third-order term. The main
-pair keeps the CMRR of a tail-fed stage, while the auxiliary pair adds little current. Both pairs are
-AC-coupled from INP and INN by MIM capacitors inside the cell. The main gates sit at VSS through about 20 kohm,
-and the auxiliary gates sit at VAUX through about 20 kohm.
+The DMGTR stage is a PMOS main differential pair on a PMOS tail with its loads to VSS, beside a
+pseudo-differential NMOS auxiliary pair whose sources sit on VSS and whose drains share the outputs. The
+auxiliary device driven from INP drains OUTN, like the INP main device, so its gm adds in phase with the
+main pair's as in an inverter. The main pair is compressive (negative gm3). The auxiliary devices run in
+weak inversion, where their transfer is expansive (positive gm3), and their third-order current cancels
+the main pair's. Both pairs are AC-coupled from INP and INN by MIM capacitors inside the cell.
 
-The auxiliary DAC sinks a binary current of 1.56 uA per LSB (mirrored from the 50 uA of IB_DAC) from a
-diode-connected replica of the auxiliary device, which is 1/20 of its width at the same L. VAUX therefore
-tracks the auxiliary threshold over process and temperature, and code 0 leaves VAUX at VDD with the
-auxiliary pair off.
+The main gates are biased from the stage's own output level. Two 20 kohm res_high_po resistors from OUTP
+and OUTN meet at a sense node (CMS), an 8 kohm resistor takes it to VSS, and 20 kohm gate resistors carry
+0.44 of the output level to the gates. The tail current does not depend on the gate level, so the output
+level is set by the tail and the loads alone, and the gates follow it. The auxiliary gates sit at VAUX
+through 20 kohm resistors.
+
+Two further parts are new against the first circuit:
+
+- A 0.3 pF MIM capacitor from each input to the in-phase output (INP to OUTP) neutralizes the Miller
+  load of both pairs and part of the gate load at code 13.
+- A fixed gain trim of about 330 ohm across the outputs (XRDP and XRDN, 164 ohm each to a common
+  node) takes 4.6 dB off the stage gain at every code. It carries no DC, so the output level does not
+  move, and it keeps the auxiliary drains out of triode at the two-tone peaks at ss_cold behind the
+  balun's 16 dB.
+
+The auxiliary DAC mirrors the 50 uA of IB into a PMOS diode and sources a binary current of 1.56 uA per
+LSB into a diode-connected nfet_01v8 replica of the auxiliary device, a tenth of its width at the same L,
+whose gate is VAUX. A cascode holds the replica's drain near the stage's output level, so drain-induced
+barrier lowering does not move the copy ratio. Its gate comes from a copy of the output level (12.5 uA
+into 32 kohm of res_high_po plus one VGS), which tracks I x R_L because both come from the constant-gm
+reference and res_high_po. A NOR of the five bits drives a pull-down on VAUX, so code 0 leaves the
+auxiliary pair at leakage.
 
 Ports
 -----
@@ -844,10 +1254,10 @@ Ports
      - AC-coupled gates of both pairs, from the balun outputs
    * - OUTP, OUTN
      - output
-     - drains and loads, 0.31 V DC at tt, DC-coupled into the output buffer
+     - drains and loads, 0.43 V DC at tt, DC-coupled into the output buffer
    * - VAUX
      - input
-     - auxiliary gate bias from the auxiliary DAC
+     - auxiliary gate bias from the auxiliary DAC, VSS at code 0
    * - T1 to T13
      - input
      - gain lines, an asserted (high) Tk connects shunt k
@@ -864,85 +1274,968 @@ Ports
 Sizing
 ------
 
-We sized the main pair from the pfet_01v8 tables. At L 0.15 to 0.18 a PMOS carries about 5 uA/um at
-gm/ID 10 against 27 uA/um for an NMOS, so 20 mS per side costs 320 um of gate and about 0.3 pF. The
-operating point at tt is gm/ID 9 and 2.2 mA per side (20 mS). The tail is 46 units of the IB diode at
-L 0.25 in two devices. The loads are four 440 ohm res_high_po units per side (110 ohm), which set the
-load drop at 0.31 V at tt and 0.35 V at ss_hot (ngspice .op, ``make dc``).
-
-The auxiliary devices are 1000 um per side at L 0.18. Near threshold their gm3 per unit width is small,
-so they need this width to cancel the main pair's gm3 at a few hundred microamperes (0.3 mA each of two
-devices per side at the trimmed code at tt, gm/ID 15).
-
-The thirteen shunts are R/2, NMOS switch, R/2 across the outputs, so each switch sits at the output
-common mode and sees 1.27 V or more of gate drive at every corner (``make dc``). Shunt k is built of
-parallel 5.73 um res_high_po units whose lengths were fitted by simulation, with the pair's output
-resistance and the switch resistance in place, until every step at 570 MHz came within 0.06 dB of 2 dB at
-tt. Each switch is sized for an on-resistance near 0.15 of its shunt and is driven by two minimum
-inverters from its line.
-
-The coupling capacitors are 3.2 pF for the main gates (ten times their gate capacitance) and 16 pF for
-the auxiliary gates, which keeps 96% of the input swing on the auxiliary gates. We estimate each bottom
-plate at 2% of its capacitor on the input side.
-
-Output pole and input noise resistance
----------------------------------------
-
-By hand, at code 13 each output sees R_L = 110 ohm in parallel with the main and auxiliary drain
-resistances (about 0.9 and 2.4 kohm), about 94 ohm. The capacitance is the drains of the main and
-auxiliary devices (1320 um of PMOS drain per side), the thirteen switch drains, the obuf input (60 fF),
-the load resistors and wires, about 0.7 pF. That gives about 66 ps.
-
-From ngspice (.ac at 570 MHz, differential current into the outputs at code 13, auxiliary code 11,
-obuf and mixer load in place, schematic) the output node reads:
+The operating points below are from ngspice .op at tt with the real bias block and the auxiliary code
+that the trim picks at tt (7).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 20 20 20 24
+   :widths: 22 26 52
+
+   * - Device
+     - Size
+     - Operating point at tt
+   * - XMMP, XMMN (main pair)
+     - pfet_01v8, 320/0.18 um, 64 fingers
+     - 3.5 mA and 26 mS per side, gm/ID 7.5, VSD - VDSAT 0.58 V
+   * - XMT0, XMT1 (tail)
+     - pfet_01v8, 2 x 800/0.25 um
+     - 160 units of the 10 um IB diode, 7.0 mA
+   * - XMAP, XMAN (auxiliary pair)
+     - nfet_01v8, 320/0.25 um, 40 fingers
+     - 0.11 mA and 2.5 mS, gm/ID 22
+   * - loads
+     - four 5.73 x 7.6 um res_high_po per side
+     - 126 ohm per side, output level 0.43 V
+   * - XCMP, XCMN
+     - 42 x 42 um MIM, 3.5 pF
+     - ten times the main gate capacitance
+   * - XCAP, XCAN
+     - 50 x 50 um MIM, 5 pF
+     - ten times the auxiliary gate capacitance with its Miller share
+   * - XCNP, XCNN
+     - 12 x 12 um MIM, 0.3 pF
+     - neutralization to the in-phase output
+   * - XMREP (auxdac)
+     - nfet_01v8, 32/0.25 um
+     - a tenth of the auxiliary device, 11 uA at code 7
+   * - XMS1 to XMS13
+     - nfet_01v8, 160 to 10 um at L 0.15
+     - on-resistance 0.17 to 0.41 of the shunt at tt
+
+We sized the main pair from DC sweeps of pfet_01v8. At L 0.18 it carries 9.3 uA/um at gm/ID 7.8 with
+a Cgg of 1.08 fF/um and a gm/gds near 17, while L 0.15 gives the same current density but a gm/gds of
+7.5, which the load would not tolerate. At 26 mS per side the gates take 0.35 pF.
+
+The auxiliary width comes from the gm3 the main pair leaves. A DC sweep of a 360/0.18 um main pair (ideal
+6.6 mA tail) gives a differential third-order coefficient that an auxiliary device cancels at a d3I/dV3 of
+1.64 A/V3 at 27 C, 1.18 A/V3 at 105 C and 2.24 A/V3 at -40 C. An nfet_01v8 of 100/0.18 um peaks at
+0.92 A/V3 (0.25 mA) at 27 C and 0.61 A/V3 (0.29 mA) at 105 C, so 320 um of it would peak near
+1.9 A/V3 at 105 C, well above what is needed there. Near threshold L 0.25 carries the same current and
+gm3 as L 0.18 at the same width within 10% (27 C sweep). At the trimmed code the devices run at 0.03 to 0.05 mA per 100 um, far
+below the peak, where gm3/gm is about 400 per volt squared. That keeps the share near 9%.
+
+We moved the auxiliary devices from L 0.18 to L 0.25. At the same width the two lengths carry the same
+current near threshold, but gds/gm falls from 0.035 to 0.019. With a voltage gain near 2 per side
+the drain swing otherwise modulates the auxiliary current through DIBL, which both weakens its gm3 and
+couples the output common mode at the tone spacing into the differential IM3 (see the iterations).
+
+The shunt bank keeps its structure, R/2, NMOS switch, R/2 per shunt, with two 8 um inverters from each
+line. We refitted the unit lengths by simulation (steps bench at tt) after widening the larger switches
+to an on-resistance of 0.17 to 0.30 of their shunts.
+
+Main gate bias and headroom
+---------------------------
+
+The table gives the main pair's margin (VSD - VDSAT, the smaller of the two devices) at the two-tone
+peaks, with the auxiliary pair at the corner's trimmed code and off, together with the tail margin and
+the DC switch drive (VDD less the output level). It comes from the DMGTR fixture with two 500 and
+505 MHz tones of -25 dBm, 200 ns after 50 ns of settling (ngspice transient, schematic), and from .op
+with the real bias for the switch drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 16 16 14 14 14
 
    * - Corner
-     - R per side (ohm)
-     - C per side (pF)
-     - Time constant (ps)
-     - R_n, differential (ohm)
+     - Code
+     - Main margin, on (V)
+     - Main margin, off (V)
+     - Tail margin (V)
+     - Auxiliary VDS at peaks (V)
+     - Switch drive, DC (V)
    * - tt
-     - 97
-     - 0.72
-     - 70
-     - 112
+     - 7
+     - 0.40
+     - 0.40
+     - 0.37
+     - 0.27
+     - 1.37
    * - ss_hot
-     - 119
-     - 0.80
-     - 95
-     - 144
+     - 9
+     - 0.26
+     - 0.26
+     - 0.20
+     - 0.32
+     - 1.14
    * - ff_cold
-     - 74
-     - 0.64
-     - 47
-     - 75
+     - 5
+     - 0.52
+     - 0.52
+     - 0.54
+     - 0.24
+     - 1.60
    * - ss_cold
-     - 116
-     - 0.78
-     - 90
-     - 131
+     - 9
+     - 0.62
+     - 0.62
+     - 0.22
+     - 0.12
+     - 1.34
+   * - ff_hot_lowv
+     - 5
+     - 0.18
+     - 0.18
+     - 0.20
+     - 0.40
+     - 1.09
 
-The 80 ps limit of the plan holds at tt and ff_cold and is missed by 10 to 15 ps at the slow corners,
-where the loads are 20% higher. The auxiliary drains are the largest share of the capacitance. The range
-and step rows still hold at every corner (steps bench), and the gain over the band falls by 1.3 dB from
-470 to 670 MHz at tt (ac bench).
+The main pair stays saturated at the peaks at every corner, with the auxiliary pair on and off. The
+smallest margins are at ff_hot_lowv, where the constant-gm bias runs the pair at gm/ID 5.6 and 4.8 mA per
+side. The output level is then 0.53 V and the switch drive 1.09 V, 10 mV under the 1.1 V we aimed for,
+and 1.08 V with the auxiliary pair off. The crossing bench's rows hold (dmgtr_drop_v 0.497 V and
+switch_drive_v 1.123 V at ss_hot, 0.296 V and 1.324 V at ss_cold). The output level runs from 0.28 V
+(ss_cold) to 0.53 V (ff_hot_lowv) because the bias current does, so a higher level for the auxiliary
+drains at ss_cold and a lower one for the switches at ff_hot_lowv cannot both be had by R_L.
 
-R_n is the stage's input-referred noise voltage squared over 4kT, from .noise at 570 MHz with the input
-driven from an ideal source, so it counts the main and auxiliary pairs, the loads, the gate resistors and
-the output buffer behind the stage. It is 112 ohm at tt, above the 90 ohm budget, and it adds about
-0.55 to the noise factor of the chain.
+Auxiliary DAC
+-------------
 
-Gain steps
-----------
+The DC decks (benches/dc/dmgtr.sp and auxdac.sp, ideal 50 uA sources, code 8) give the auxiliary device
+current over ten times the replica's at every corner:
 
-The steps bench (``.ac`` at 570 MHz at every code, whole amplifier, schematic) gives the range and the
-largest step error in the results table of the README. Gain rises with the code at every corner, so an
-asserted line connects its shunt as the decoder bench expects.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
 
+   * - Quantity
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot_lowv
+   * - auxiliary current (uA)
+     - 127.2
+     - 127.0
+     - 127.0
+     - 121.1
+     - 127.6
+   * - copy ratio
+     - 1.011
+     - 1.013
+     - 1.003
+     - 0.995
+     - 1.013
+   * - replica drain (V)
+     - 0.400
+     - 0.462
+     - 0.347
+     - 0.422
+     - 0.358
+   * - output level (V)
+     - 0.425
+     - 0.489
+     - 0.362
+     - 0.394
+     - 0.395
+
+Every copy lies within 1.3% of the scaled DAC current, against the 10% we allowed. With the whole
+fixture and the real bias the ratio is 9.96 to 10.15 at the trimmed codes.
+
+Trim tone
+---------
+
+The trim keeps its method (one-tone HD3 of every code in one ngspice run at 27 C and 1.8 V, then a short
+two-tone on the best three), with a new scan tone. At 570 MHz the HD3 ranking put the best code two to
+four codes below the two-tone optimum. At tt the HD3 minimum was code 6 while the two-tone peaked at
+code 8, and at ss (27 C) the minimum was codes 4 to 6 while the two-tone still rose at code 12. The scan
+now uses 190 MHz, whose third harmonic lies at 570 MHz. Its minimum is code 9 at tt and code 12 at ss,
+which agrees with the two-tone. To hold the CPU time the scan runs three periods after one of settling at
+100 ps steps. The trim takes 34 s of CPU when run alone and 22 to 23 s inside signoff sim.
+
+Temperature and the DAC reference
+---------------------------------
+
+The fixture's optimum code at tt and 1.8 V with the temperature forced, from the trim's short two-tone
+(570 and 580 MHz, 100 ns on a 10 MHz grid), is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 18 18 18
+
+   * - Temperature
+     - Optimum code
+     - IIP3 at optimum (dBm)
+     - IIP3 at code 7 (dBm)
+     - IIP3, auxiliary off (dBm)
+     - Improvement at code 7 (dB)
+   * - -40 C
+     - 14
+     - 11.9
+     - 3.6
+     - -3.9
+     - 7.5
+   * - 27 C
+     - 8
+     - 12.6
+     - 11.6
+     - -1.9
+     - 13.5
+   * - 105 C
+     - 8
+     - 14.8
+     - 10.6
+     - -0.6
+     - 11.2
+
+The constant-gm current follows the optimum from 27 to 105 C, so the hot end needs no PTAT share. The
+cold end wants about 1.75 times the current that the held code gives, which a PTAT share would move
+the wrong way. We therefore added no PTAT cell. The held code keeps 7.5 dB at -40 C and 11.2 dB at 105 C
+at tt, and ss_cold is the weakest corner (5.9 dB).
+
+Input capacitance, share, residual, noise and CMRR
+--------------------------------------------------
+
+The figures of this section and of the next were taken on the first fit of the stage, with an 850 ohm
+gain trim and the fixture at the first balun's level (71 mV peak differential per tone). The final
+stage's figures are in the chain table and the crossings table above. Input capacitance per side is
+taken at 570 MHz from the current in zero-volt probes in series with each
+coupling and neutralization capacitor, with the stage driven differentially from an ideal source, the
+output buffer and mixer load in place, at tt, code 13 and auxiliary code 7:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Part
+     - Code 13 (pF)
+     - Code 0 (pF)
+   * - main gates through their coupling
+     - 0.36
+     - 0.36
+   * - main Miller
+     - 0.03
+     - 0
+   * - auxiliary gates through their coupling
+     - 0.48
+     - 0.48
+   * - auxiliary Miller
+     - 0.13
+     - 0
+   * - neutralization
+     - -0.27
+     - 0.26
+   * - bottom plates (2% of each MIM) and wires
+     - 0.18
+     - 0.18
+   * - total
+     - 0.90
+     - 1.28
+
+The neutralization capacitors take 0.27 pF off at code 13 and add 0.26 pF at code 0, where the gain and
+noise matter less. The steps fit includes this.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 16 14 14 14
+
+   * - Corner
+     - Code
+     - Share (%)
+     - Residual gm3 (% of main)
+     - R_n (ohm)
+     - CMRR on (dB)
+     - CMRR off (dB)
+   * - tt
+     - 7
+     - 8.7
+     - 2.8
+     - 205
+     - 12.5
+     - 17.4
+   * - ss_hot
+     - 9
+     - 10.4
+     - 4.9
+     - 295
+     - 11.6
+     - 16.5
+   * - ff_cold
+     - 5
+     - 6.8
+     - 5.2
+     - 146
+     - 13.3
+     - 17.7
+   * - ss_cold
+     - 9
+     - 10.7
+     - 28.9
+     - 170
+     - 12.2
+     - 17.7
+   * - ff_hot_lowv
+     - 5
+     - 6.9
+     - 16.7
+     - 320
+     - 12.0
+     - 15.4
+
+The share is the auxiliary gm over the stage's from .op. The residual is the part of the improvement
+beyond the share's own 10 log(1/(1 - share)), as 10^(-cancellation/10). R_n is the stage's differential
+input noise voltage squared over 4kT at 290 K, from .noise at 570 MHz with an ideal differential drive,
+counting both pairs, loads, bias resistors and the output buffer with the mixer load. By the same deck
+the first circuit gives 160 ohm at tt and 261 ohm at ss_hot, so R_n did not fall. A rough breakdown at tt,
+taken before the 850 ohm resistor, gave the main pair, the output buffer with the mixer load, and the
+loads similar shares. The chain's NF
+still meets 5.5 dB at every corner. CMRR is from the ac bench (cmrr_db with the trimmed code, cmrr_off_db
+with code 0).
+
+First fit
+---------
+
+Whole chain at the five corners with the first fit, signoff sim on the schematic, one bench and corner a
+run. Gain is the
+lowest over 470 to 670 MHz at code 13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - Improvement (dB)
+     - Gain (dB)
+     - S11 (dB)
+     - NF (dB)
+     - Range (dB)
+     - Step error (dB)
+     - Trimmed code
+   * - tt
+     - 15.86
+     - 21.64
+     - -14.7
+     - 4.52
+     - 26.34
+     - 0.04
+     - 7
+   * - ss_hot
+     - 13.61
+     - 20.68
+     - -13.2
+     - 5.47
+     - 25.21
+     - 0.23
+     - 9
+   * - ff_cold
+     - 13.13
+     - 22.04
+     - -13.3
+     - 3.79
+     - 26.63
+     - 0.11
+     - 5
+   * - ss_cold
+     - 5.89
+     - 20.34
+     - -13.6
+     - 4.08
+     - 26.87
+     - 0.10
+     - 9
+   * - ff_hot_lowv
+     - 8.07
+     - 19.77
+     - -14.6
+     - 5.46
+     - 23.80
+     - 0.43
+     - 5
+
+At tt the power bench gives 37.1 mW at code 13 and auxiliary code 31 (the stage draws 7.2 mA at code 7 and
+about 8.1 mA at code 31 by .op), the stability bench gives a lowest mu of 1.01, and the trim bench gives
+11 adjacent codes of 6 dB or more. Its full two-tone scan peaks at code 7 (16.7 dB), which is the
+trimmed code, and codes 5 to 12 all give 6 dB or more. The longest run, though, is 21 to 31 on a second
+maximum at the top codes, so the bench's trimmed_in_window figure reads 0.
+
+The twotone bench gives -4.31 dBm at tt (tone gain 21.47 dB, -5.19 to -3.85 dBm over the ten mismatch
+samples) and -7.40 dBm at ss_hot, against the -10 dBm row. The first circuit gave -1.40 dBm at tt. The
+chain now has about 4.5 dB more gain, and the output buffer's share of the third-order products grows
+with it.
+
+DMGTR improvement at the grid points, dmgtr bench on build/crossings/grid.toml:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 18 18
+
+   * - Grid point
+     - Trimmed code
+     - IIP3 on (dBm)
+     - IIP3 off (dBm)
+     - Improvement (dB)
+   * - ss_lv_hot_rhigh
+     - 9
+     - 12.07
+     - -1.54
+     - 13.61
+   * - ss_lv_hot_rlow
+     - 4
+     - 7.64
+     - 0.40
+     - 7.25
+   * - ff_hv_hot_rlow
+     - 5
+     - 8.49
+     - 0.06
+     - 8.43
+   * - tt_lv_hot_rlow
+     - 5
+     - 10.94
+     - 0.29
+     - 10.65
+   * - ff_hv_cold_rhigh
+     - 10
+     - 5.35
+     - -4.55
+     - 9.90
+
+The hot points hold 7.2 dB or more. The low end of the grid is cold, as at ss_cold.
+
+Design iterations
+-----------------
+
+Each attempt, with the bench, corner and schematic behind its figures.
+
+1. Output level 0.46 V at tt (R_L 4 x 8.6 um units, tail 160 units). By .op with the real bias the switch
+   drive was 1.06 V at ff_hot_lowv and 1.10 V at ss_hot, because the constant-gm current at ff_hot_lowv
+   runs the main pair at 4.8 mA. We cut the loads to 7.6 um units (0.43 V at tt).
+2. Replica diode with its drain on VAUX. Its drain sat at 0.65 V against 0.31 to 0.56 V on the
+   auxiliary drains, and the auxiliary device carried 7.5 to 9.8 times the replica against 10 (.op, five
+   corners). A cascode now holds the replica drain at a copy of the output level (ratio 9.96 to 10.15).
+3. Auxiliary pair 240/0.18 um with 1.7 pF coupling. dmgtr bench at tt: 5.07 dB. The HD3 scan bottomed out
+   5 dB under the uncancelled level at every amplitude, because the auxiliary gate kept only 0.76 of the
+   input swing (its Miller load) against 0.89 for the main gate, which costs (0.76/0.89)^3 of its gm3. We
+   widened the devices to 320 um and made the coupling ten times the gate capacitance with its Miller share.
+4. The same at 320/0.18 um with 3.9 pF coupling. HD3 at 57 MHz now cancelled by 25 dB, but at 570 MHz the
+   main pair's third-order term sat 145 to 150 degrees from the auxiliary pair's, so no code cancelled it by
+   more than 6 dB. Removing the tail capacitance, the junction areas, the shunt bank or the 50 ohm drive (as
+   what-ifs) moved the angle by less than 5 degrees. The input capacitance also reached 0.95 pF. We added
+   the neutralization capacitors (0.79 pF at 0.2 pF).
+5. The same with neutralization. dmgtr bench, tt 9.72 dB, ss_hot 4.12 dB. The trim picked code 9 at tt and
+   7 at ss_hot, while the two-tone kept rising to code 12 (11.3 dBm at code 12 against 8.4 dBm at code 10,
+   tt). The HD3 ranking at 1.71 GHz and the IM3 at 560 MHz differ, because the output common mode at the
+   tone spacing modulates the auxiliary current through DIBL.
+6. Auxiliary L 0.25 um. dmgtr bench, tt 13.21 dB (code 7), ss_hot 4.91 dB (code 6). The two-tone and HD3
+   optima now met at tt but the scan still picked low at ss.
+7. Scan tone 190 MHz. dmgtr bench, tt 14.83 dB (code 8), ss_hot 11.36 dB (code 11), ff_cold 16.05 dB,
+   ff_hot_lowv 7.24 dB, ss_cold 4.49 dB. The first trim at 190 MHz took 46.5 s of CPU in the trim test
+   (four periods after two, 75 ps). Three periods after one at 100 ps, and NMOS switches in the DAC in
+   place of PMOS switches with inverters, brought it to 34 s.
+8. ss_cold at 4.49 dB. The auxiliary drains fell to 0.078 V at the two-tone peaks, because the bias block
+   gives 35 uA at ss_cold and the output level is 0.28 V. The short two-tone showed no code above 3.5 dB of
+   improvement there (off -5.63 dBm, best -2.18 dBm at code 9). The fixed 850 ohm across the outputs cuts
+   the swing by 2 dB, the drains keep 0.12 V, and the dmgtr bench gives 5.79 dB at ss_cold. The stage gain
+   drop lowered the neutralization's effect, so its capacitors grew to 0.3 pF (0.90 pF at code 13).
+9. Step error 0.46 dB at tt (steps bench) with the first circuit's shunt lengths, and 0.36 dB after the
+   850 ohm resistor. Three refits by the gain per code brought it to 0.03 dB and 25.8 dB of range.
+10. Range at the hot corners. steps bench, ss_hot 23.80 dB and ff_hot_lowv 21.59 dB, with steps down to
+    1.5 dB. The switch of shunt 1 had 1.4 times the resistance of its resistors at tt, as in the first
+    circuit, and NMOS on-resistance doubles from tt to ss_hot. Equal head-to-body ratios in every resistor
+    (a what-if with all units near 1.15 um) changed nothing. Widening the larger switches (shunt 1 to
+    160 um) gave 25.21 dB at ss_hot and 23.80 dB at ff_hot_lowv, with 0.23 and 0.43 dB of step error.
+11. The stability bench's post step stopped on a missing scikit-rf in the Python on the path. It is in
+    requirements.txt and was installed.
+
+12. Fixture level. The fixture and the trim drove the stage with 71 mV peak differential per tone,
+    what the first balun delivered for -25 dBm at the pin. The new balun gives about 16 dB, so they now
+    apply 112 mV (56 mV per side). At that level the dmgtr bench gave 15.96 dB at tt but 2.89 dB at
+    ss_cold (on -6.76 dBm, off -9.65 dBm), under the row. The off figure hardly moves with the stage
+    gain, while the on figure falls as the output swing pushes the auxiliary drains toward triode.
+13. Gain trim. We lowered the trim from 850 to about 330 ohm (XRDP and XRDN from 6.2 to 1.6 um units).
+    dmgtr bench at ss_cold: 4.64 dB at 400 ohm, 5.02 dB at 330 ohm and 5.43 dB at 276 ohm, while the NF
+    at ss_hot rose from 5.47 to 5.66 and 5.75 dB and the gain at ff_hot_lowv fell to 17.3 and 16.7 dB.
+    We kept 330 ohm, the smallest trim that holds 5 dB at ss_cold.
+14. Steps centred over the corners. The top steps shrink at the hot corners (1.57 dB at ff_hot_lowv and
+    1.78 dB at ss_hot against 2.02 dB at tt), so the range fell to 23.8 dB at ff_hot_lowv. We refitted
+    the shunts at tt to steps that rise from 2.0 dB at the bottom to 2.2 dB at the top codes, each step
+    set to the middle of its spread over the five corners, and widened the switches with their shunts
+    so that their share of each branch stayed the same. After two refits (steps bench, schematic) the
+    range is 24.96 dB at ff_hot_lowv and 27.5 dB at tt, and the largest step error 0.32 dB (ss_cold).
+15. Extracted core. On the first drawn core the chain lost 4 dB at 670 MHz at tt (15.46 dB against
+    about 19.5 dB on the schematic), because the outputs carried about 2.5 pF more differential load.
+    The routing was redrawn to cut the coupling between the two outputs (see the drawn core). See the
+    rows missed below for what is left.
+
+Drawn DMGTR core
+================
+
+The DMGTR core is drawn by ``layout/dmgtr.tcl``, a Magic script that places the kit's own device
+generators (the ``sky130::*_draw`` procedures of the PDK) and wires them with plain rectangles and
+contacts. Each distinct device is drawn once into a scratch cell, placed by its centre and then
+flattened, so the result is one leaf cell ``dmgtr`` in ``build/core/dmgtr.gds`` and
+``build/core/dmgtr.mag`` (``make core``). Every device size and count sits in the table at the top
+of the script, and the placement is computed from it. ``make core-plot`` draws the cell into
+``doc/plots/dmgtr_core.png``.
+
+The table follows the final stage netlist ``cells/dmgtr.spice``, whose wire estimate capacitors we
+removed because the extraction supplies them. We checked every device of the netlist against the
+extracted netlist, one net pair at a time. All transistors
+and capacitors agree exactly. The resistor units agree to the 0.01 um that the generator draws (see
+Drawn lengths below).
+
+Floorplan
+---------
+
+From bottom to top:
+
+- The shunt bank, the gain trim and the loads fill the lower part. The 13 shunts, the trim and the
+  load are packed into five rows of res_high_po units (w 5.73), widest group first, with at most
+  200 um per row. The rows hold shunt 1, then shunts 2 and 6, shunts 3 and 4, shunts 5, 7 and 11
+  with the trim and the load, and shunts 8, 9, 10, 12 and 13. The row that holds the load is pushed
+  to the right so that the load current has the shortest way to the VSS strap, and the trim sits
+  just left of the load.
+- Every other bank row is flipped, so that neighbouring rows share the trunk between them. From the
+  bottom the trunks are OUTN, OUTP, OUTN, OUTP, OUTN, OUTP, three per output, and no trunk faces a
+  trunk of the other output. A substrate strip runs along each side of every row, between the trunk
+  and the switch rail, and the switch gate lines run between the upper strip and the trunk above.
+- The switch drivers form two columns on the left of the bank, shunts 1 to 7 in the inner column
+  and 8 to 13 in the outer one. The outer column sits half a driver row lower, so its metal4 gate
+  lines pass between those of the inner column. One metal3 gate line per shunt runs between the
+  columns and the bank.
+- The auxiliary pair sits just above the bank, where the OUTP and OUTN spines arrive first.
+- The gate bias and sense resistors (RAP, RMP, RSP, RDIV, RSN, RMN, RAN) follow, folded into odd
+  numbers of series segments of at most 10 um. The 20 um resistors are three segments of 6.67 um
+  and the divider is one 8 um segment.
+- The main pair in its own n-well on TAIL, then the tail mirror and the reference XMB in the VDD
+  n-well, joined to the main pair by three metal3 TAIL straps. The neutralisation capacitors XCNP
+  and XCNN (12 x 12 um) sit on both sides of the tail and reach the outermost spine of their side.
+- The four coupling capacitors in one row at the top, auxiliary couplers (50 x 50 um) outside and
+  main couplers (42 x 42 um) inside, P side on the left and N side on the right.
+
+The gate nets run in metal3 channels on both sides of the cell (GAP and GMP left, GAN and GMN right),
+so every gate line of the P side is the mirror image of the N side. VDD comes down a 3 um metal3
+strap on the left to the inner driver column. The outer column has its own 3 um strap, which turns
+over its top into the main one. VSS is a 4 um metal3 strap on the right of the bank with a metal2
+return along the bottom to both driver columns.
+
+Pins are labelled on metal in the top cell, in the schematic's port order.
+
+.. list-table:: Pins of the drawn core
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Pin
+     - Layer
+     - Place
+   * - VDD
+     - metal3
+     - top of the VDD strap, beside the tail
+   * - VSS
+     - metal3
+     - VSS strap at the top of the bank, between the loads and the auxiliary pair
+   * - INP, INN
+     - metal4
+     - bridges joining the top plates of CMP and CAP, CMN and CAN
+   * - OUTP, OUTN
+     - metal4
+     - foot of the outermost spine of each side, at the bottom row of the bank
+   * - VAUX
+     - metal2
+     - VAUX line under the bias resistors
+   * - T1 to T7
+     - metal1
+     - input lines at the left edge of the inner driver column, facing the 2 um gap between the columns
+   * - T8 to T13
+     - metal1
+     - input lines at the left edge of the outer driver column
+   * - IB
+     - metal3
+     - IB strap on the right of the tail rows
+
+DMID, the middle node of the gain trim, is internal and has no pin.
+
+Matching
+--------
+
+- The main pair is cut into four parts per device and the auxiliary pair into two, both placed
+  ABBA (ABBAABBA for the main pair) in one row with a two-finger dummy at each end. The dummies have
+  gate, drain and source on the rail (TAIL or VSS), so LVS drops them.
+- The tail mirror is eight parts of 40 fingers in two rows, with XMB (two fingers) in the middle of
+  the upper row and VDD dummies at the row ends.
+- In the bank the P and N units of every group alternate in the pattern PNNP, and every row ends in
+  a dummy unit whose heads are shorted together and tied to the substrate ring. A dummy takes the
+  length of its neighbour group, but at least 0.51 um.
+- P units take OUTP at the head toward the OUTP trunk and SkP at the other head, N units the mirror
+  image, so the two sides are mirror images across the row axis. In the first, third and fifth rows
+  the OUTP trunk runs above the row, in the other two below it. The spines alternate OUTP, OUTN
+  from left to right, mirror symmetric about the cell axis.
+- The gain trim follows the same rule. XRDP takes OUTP on the side of the OUTP trunk and XRDN takes
+  OUTN on the other side, and both DMID heads land on rails that a 1 um metal2 and metal3 strip joins
+  between the two units.
+- Guard rings: substrate rings around the bank with its switches, the auxiliary pair, the bias
+  resistors and each driver column, substrate strips in every bank channel, and n-well tap rings
+  around the main pair (tied to TAIL) and the tail (tied to VDD).
+
+Wiring
+------
+
+Each switch is cut into parts spread along its group so that no unit is more than four units from a
+switch part (``switch_span``). Shunt 1 has three parts of 16 fingers, for example. Sheet resistances
+used: metal1 and metal2 0.125 ohm/sq, metal3 and metal4 0.047 ohm/sq, and per cut 4.5 ohm for via1
+and 3.4 ohm for via2 and via3.
+
+The wiring of the bank is drawn for a low output capacitance (see Output capacitance below).
+
+- The SkP and SkN rails run in metal3, 1.5 um wide, 2.2 um beyond the unit heads instead of over
+  them. Each unit reaches its own rail through a 2 um metal1 strap. The output strap of a unit of
+  the other side passes under the rail with a 1.6 um neck.
+- Trunks and rails drop to metal2 where they pass under a spine of the other output, 1 um either
+  side of it.
+- The switch buses are 0.8 um high at the two ends of the fingers, not half the finger each.
+- Only the inner spine of each output runs up to the pairs, and the outermost one to its
+  neutralisation capacitor. The middle spines end at the top of the bank. The pair buses reach the
+  inner spine only, and the VSS bus of the auxiliary pair and the TAIL bus of the main pair lie
+  between their OUTP and OUTN buses.
+
+.. list-table:: Main wires and their estimated resistance
+   :header-rows: 1
+   :widths: 30 28 42
+
+   * - Wire
+     - Layer and width
+     - Estimate
+   * - OUTP and OUTN trunks
+     - metal2 and metal3, 3 um
+     - 11.4 mohm/um, 42 mohm/um in metal2 under a spine
+   * - spines, three per output
+     - metal4, 4 um
+     - 11.8 mohm/um
+   * - SkP and SkN rails
+     - metal3, 1.5 um
+     - 31 mohm/um, 83 mohm/um in metal2 under a spine
+   * - unit to trunk
+     - metal1 3 um with a 1.6 um neck, via1 and via2 arrays
+     - 0.28 to 0.37 ohm per unit
+   * - unit to rail
+     - metal1 2 um, via1 and via2 arrays
+     - about 0.13 ohm per unit
+   * - load VSS rails
+     - metal2 and metal3, 2.4 um, two per load group
+     - 14.3 mohm/um, into the VSS strap
+   * - DMID joint of the trim
+     - metal2 and metal3, 1 um
+     - about 0.2 ohm end to end
+   * - VSS and VDD straps
+     - metal3, 4 um and 3 um
+     - 12 and 16 mohm/um
+   * - gate lines of the pair rows
+     - metal2, 1.5 um, above and below each row
+     - 83 mohm/um per line
+   * - gate channels
+     - metal3, 2 um
+     - 24 mohm/um
+
+The spines carry the pair currents to the loads and lie in series with the drains, not with any
+branch. The table below gives the wiring added to each branch per side, found by nodal analysis of
+the placed rails and trunks with the switch parts and spines as sinks and the straps as fixed
+resistances, on the placement printed by a probe copy of the script. Side is the larger of the P and N sides. The branch figure is both sides
+together, against the budget of 1 ohm for shunts 1 to 4 and 2 ohm for the others.
+
+.. list-table:: Wiring of each branch
+   :header-rows: 1
+   :widths: 14 12 18 18 18 20
+
+   * - Shunt
+     - Units
+     - Side (ohm)
+     - Wiring, worse side (mohm)
+     - Branch wiring (ohm)
+     - Before (mohm per side)
+   * - 1
+     - 12
+     - 11.7
+     - 173
+     - 0.32
+     - 86
+   * - 2
+     - 9
+     - 14.2
+     - 171
+     - 0.34
+     - 100
+   * - 3
+     - 7
+     - 17.4
+     - 272
+     - 0.49
+     - 130
+   * - 4
+     - 5
+     - 21.8
+     - 267
+     - 0.52
+     - 148 to 546
+   * - 5
+     - 4
+     - 25.1
+     - 490
+     - 0.90
+     - 232
+   * - 6
+     - 3
+     - 33.5
+     - 532
+     - 0.99
+     - 319
+   * - 7 to 10
+     - 2 or 3
+     - 41 to 81
+     - 574 to 723
+     - 1.00 to 1.25
+     - 148 to 546
+   * - 11 to 13
+     - 1
+     - 112 to 189
+     - 843 to 1197
+     - 1.57 to 1.96
+     - 148 to 546
+
+The wiring per branch is about twice that of the previous cut, mostly the narrow rails and the
+necked straps, and every branch stays inside its budget. Scaled from the step errors of the previous
+cut (0.011 dB for 86 mohm on shunt 1, 0.014 dB for 232 mohm on shunt 5), the steps now move by about
+0.022 dB on shunt 1, 0.029 dB on shunt 5 and 0.018 to 0.024 dB on shunts 2 to 8. The budget was
+0.02 dB. Rails of 2 um take 15% off the wiring (0.28 ohm for shunt 1, 0.78 ohm for shunt 5) for
+11 fF more P to N coupling. The load sees about 0.35 ohm per side in its VSS rails on top of its
+straps, about 0.4% of its 124 ohm, the same at every code.
+
+The gate paths from the coupling capacitors to the pair gates keep the first cut's layers and widths.
+We did not estimate them again for the larger couplers. The first cut gave about 10 ohm from CMP to
+the main pair gates and 8 ohm from CAP to the auxiliary gates, against 50 ohm for 1/gm of the main
+pair.
+
+Drawn lengths
+-------------
+
+The generator draws a res_high_po body of l - 0.16 um and rounds it to 0.01 um, and Magic extracts
+the drawn length. LVS accepts this rounding, which stays under 1% for every unit of the netlist.
+
+.. list-table:: Unit lengths that the generator rounds, and the step they move
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Shunt
+     - Netlist (um)
+     - Drawn (um)
+     - Step (dB)
+   * - 5
+     - 0.506
+     - 0.51
+     - +0.0035
+   * - 11
+     - 0.725
+     - 0.73
+     - +0.004
+   * - others
+     - 
+     - within 0.005 um
+     - 0.002 or less
+
+Shunt 6 now has 0.51 um units in the netlist, which the generator draws as they are.
+
+Area
+----
+
+The cell is 287.3 x 267.6 um, 76,878 um2, against 287.3 x 279.7 um (80,337 um2) before. The shared
+trunks save more height than the rails beyond the heads add.
+
+Output capacitance
+------------------
+
+On the C-only extraction the outputs carried about 2.5 pF more differential load than the schematic,
+and the amplifier lost 4 dB of gain at 670 MHz. With all switches off each SkP hangs on OUTP through
+a few ohms, so we count a P group (OUTP and S1P to S13P) and an N group (OUTN and S1N to S13N).
+We summed the extracted capacitors of ``build/extracted/dmgtr.spice`` between the groups and from each
+group to VSS and to all other nets, on the first cut and on the present one.
+
+.. list-table:: Extracted capacitance of the output groups (fF)
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Sum
+     - Before
+     - After
+     - Goal
+   * - P group to N group
+     - 869.0
+     - 342.9
+     - 150
+   * - of which OUTP to OUTN
+     - 196.3
+     - 35.4
+     -
+   * - of which OUTP to SkN and OUTN to SkP
+     - 393.2
+     - 130.5
+     -
+   * - of which SkP to SkN of the same shunt
+     - 279.5
+     - 177.1
+     -
+   * - P group to VSS
+     - 512.1
+     - 476.3
+     - 450
+   * - P group to all other nets
+     - 201.9
+     - 226.2
+     -
+   * - N group to VSS
+     - 498.3
+     - 472.3
+     - 450
+   * - N group to all other nets
+     - 187.7
+     - 203.5
+     -
+
+The largest other net is TAIL, 72.7 fF on the P group and 71.4 fF on the N group, then the switch
+gate lines D1 to D13 (up to 21 fF each) and INP or INN, 14 fF.
+
+We measured after each change. The main steps:
+
+.. list-table:: Steps (fF)
+   :header-rows: 1
+   :widths: 64 18 18
+
+   * - Change
+     - P to N
+     - P to VSS
+   * - first cut
+     - 869
+     - 512
+   * - trunks in metal2 only under the other output's spines, rails in metal3 only
+     - 557
+     - 542
+   * - switch buses at the finger ends, VSS and TAIL buses between OUTP and OUTN in the pair rows,
+       pair buses to the inner spines only, middle spines end at the bank
+     - 502
+     - 523
+   * - spines 8 to 5 um, trunks 4 to 3 um
+     - 466
+     - 484
+   * - rails beyond the unit heads, necked straps
+     - 415
+     - 526
+   * - every other row flipped, trunks shared by neighbouring rows
+     - 369
+     - 475
+   * - rails in metal2 under the other output's spines
+     - 347
+     - 487
+   * - rails 1.5 um, spines 4 um
+     - 332
+     - 463
+   * - straps 3 um with a 1.6 um neck, load VSS rails 2.4 um (resistance)
+     - 343
+     - 476
+
+We did not reach either goal.
+
+- The SkP to SkN coupling of each shunt is now 0.95 to 1.05 fF per switch finger for every shunt,
+  from shunt 1 (48 fingers, 45.4 fF) to shunt 13 (3 fingers, 3.0 fF), whatever the length of its
+  rails. It is the coupling between the neighbouring source and drain stripes of the switch itself,
+  local interconnect and metal1 over the whole 5 um finger, 182 fingers and 177 fF in all. That is
+  more than the 150 fF goal on its own. Shortening the metal1 stripes to the bus end would cut it,
+  but the local interconnect left to carry the finger current would add roughly half the
+  on-resistance of the switch.
+- The routing coupling left is 166 fF, OUTP to SkN and OUTN to SkP 130.5 fF and OUTP to OUTN
+  35.4 fF. It comes from the rails and straps of the two sides lying side by side in every group and
+  the spines crossing the rows. Placing all P units on the left half of the bank and their N units
+  mirrored on the right, with the switches on the centre line, would remove most of it. It needs a
+  new bank floorplan with long rails to the centre, and we have not drawn it.
+- To VSS most of what is left is the area and fringe of the trunks, straps, heads and spines, and
+  the stripes of the auxiliary pair, whose sources are VSS. Trunks of 2.5 um gave 455 and 451 fF at
+  20% more trunk resistance, which we did not keep. TAIL on the P and N groups is the stripe coupling
+  of the main pair, whose sources are TAIL.
+
+Verification
+------------
+
+The checks ran from the tree on the project's configuration ``signoff/dmgtr.toml`` (kit sky130,
+layout ``build/core/dmgtr.gds``, schematic ``cells/dmgtr.spice``) with signoff 1.6c::
+
+    make core
+    signoff extract signoff/dmgtr.toml dmgtr
+    signoff run signoff/dmgtr.toml --only drc,lvs
+
+.. list-table:: Sign-off of the drawn core on the final netlist
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Check
+     - Result
+     - Note
+   * - LVS (Magic extraction, netgen)
+     - match
+     - 199 devices and 21 ports, dummies dropped, parallel parts and series bias segments merged
+   * - DRC, KLayout deck and Magic full rules
+     - 0 errors
+     - density and antenna rules not run
+
+``signoff extract`` matches in a few seconds and writes ``build/extracted/dmgtr.spice``. With
+shunt 6 at 0.51 um in the netlist, the six P+poly.1a errors of the first cut are gone.
+
+The planted fault ``tests/faults/core_missing_via.patch`` leaves out the via1 between each switch
+gate stub and its gate line. We drew its context again from the new script. On a copy of the tree
+LVS passes without it. With it applied and the core rebuilt, LVS fails with 47 nfet_01v8 in the
+layout against 41 in the schematic and the switch gates split from the driver outputs. The signoff
+run's faults check plants it in every run.
+
+Trouble met
+-----------
+
+- The kit's draw procedures always draw at the origin of the edit cell. We draw each device into
+  its own cell and place it with ``getcell``, then flatten.
+- Multi-finger devices shorter than 0.185 um are drawn at the finger pitch of a 0.185 um gate, so
+  the stripe vias missed the stripes of the 0.15 um switches. The script now uses the generator's
+  pitch rule.
+- Below 0.26 um the generator alternates the poly contacts between the finger ends. We ask for
+  contacts at both ends and join them with poly, local interconnect and metal1 bars, which also keeps
+  the gate resistance low.
+- A device with its poly contacts on one end only is re-centred by the generator, which moved the
+  inverter gate pads off their lines. Contacts on both ends keep the gate centre on the origin.
+- The MIM generator draws a via3 and a metal4 strip along the right edge of each capacitor for the
+  bottom plate. A metal4 bar between two top plates shorted INP to GAP, so the top plates are joined
+  over the row instead.
+- The dummy at the end of a short row was tied across the whole row to the ring and shorted the
+  switches. Each dummy is now tied to its own ring side.
+- The driver outputs crossed the bank gate lines in metal2. They now cross the gate channel in
+  metal4.
+- Poly resistor heads 0.3 um from the bias ring broke the 0.48 um rule (poly.9). The ring now clears
+  the heads by 1.5 um.
+- The row dummy beside shunt 6 took its 0.504 um length and broke P+poly.1a like the shunt's own
+  units. Dummies are now at least 0.51 um long (``dummy_shortest``).
+- With 8 um two-finger inverters a single driver column reached 47 um below the bank. The second
+  column (``driver_columns``) brought it back beside the bank.
+- Rails that run beyond the unit heads moved the row axis off the 0.01 um grid, and the switch gate
+  bars drawn from it missed the generator's contact heads by 0.005 um (poly.2, li.3). The row axis
+  is now rounded to the grid.
+- The first substrate strips only ran above each row, and the taller rows left the switches more
+  than 15 um from a tap (LU.2). Every row now has a strip on both sides.
+- A metal3 rail piece shorter than its via2 between two spines broke met3.4, so such pieces are
+  drawn in metal2 with the rest of the crossing.
+
+Extracted core in the benches
+-----------------------------
+
+Magic extracts every finger of a generated transistor as a device of its own, 849 transistors against
+197 in the schematic. ``make extracted`` runs ``signoff extract`` on the core and ``codgm3/fingers.py``
+merges the fingers that share gate, bulk, model and length and join the same two nets into one device
+with nf fingers, adding widths, junction areas and perimeters. Every extracted capacitor is kept. The
+merged netlist (74 devices) is the ``extracted`` netlist of the core in signoff/codgm3.toml and
+signoff/dmgtr.toml, which checks it against the schematic. On the ac bench at tt both netlists gave the
+same gain within 0.02 dB (16.87 dB), while the trim took 30 s of CPU on the merged netlist and 375 s on
+Magic's.
 
 Output buffer
 =============
@@ -1678,20 +2971,29 @@ Not run
 
 - No mismatch or Monte Carlo run, and no AC supply rejection run.
 - No layout. The wire capacitors are estimates.
-- The start-up bench of the whole amplifier, with the real blocks on the outputs, was not run here.
+
+The start-up bench (benches/startup.sp) runs the whole amplifier with the real balun, DMGTR stage, output
+buffer and auxiliary DAC on the bias outputs, at every corner of the sign-off run, ss_cold included (see
+the chain table).
 
 
 Trim
 ====
 
-``codgm3/trim.py`` runs the DMGTR fixture (stage, obuf, bias, auxdac and the mixer load, driven by
-71 mV peak differential per tone through 50 ohm per side) in one ngspice run. It includes the corner's
-header, then forces ``.param MC_MM_SWITCH=0``, ``.temp 27`` and ``.param vdd=1.8`` and runs each analysis
-with ``option temp=27``. It steps the code with alterparam, takes HD3 of one 570 MHz tone at the
-two-tone envelope's peak over four periods after two periods of settling for every one of the 32 codes,
-and confirms the three lowest by a two-tone at 570 and 580 MHz over 100 ns on a 10 MHz grid. The fixture
-holds the gain lines low with a bench source, because the decoder is static there and its cells would
-triple the trim's CPU time. The whole trim took 34 to 38 s of CPU in our runs.
+``codgm3/trim.py`` runs the DMGTR fixture (stage, obuf, bias, auxdac and the mixer load, driven through
+50 ohm per side at what the balun delivers for -25 dBm at the pin, 112 mV peak differential per tone) in
+one ngspice run. It includes the corner's header, then forces ``.param MC_MM_SWITCH=0``, ``.temp 27`` and
+``.param vdd=1.8`` and runs each analysis with ``option temp=27``. It steps the code with alterparam and
+takes HD3 of one 190 MHz tone at the two-tone envelope's peak over three periods after one period of
+settling for every one of the 32 codes, then confirms the three lowest by a two-tone at 570 and 580 MHz
+over 100 ns on a 10 MHz grid. The scan tone is a third of 570 MHz, so its third harmonic lies in the
+band. A 570 MHz tone ranked the codes by a product at 1.71 GHz and picked two to four codes below the
+two-tone optimum. The fixture holds the gain lines low with a bench source, because the decoder is static
+there and its cells would triple the trim's CPU time.
+
+The trim took 22 to 31 s of CPU inside signoff on the schematic and on the merged extraction of the drawn
+core. On the extraction as Magic writes it, with every finger a transistor of its own, it took 375 s,
+which is why the benches simulate the merged netlist (see the drawn core).
 
 ``tests/test_trim.py`` runs the trim under two mismatch seeds with a 105 C, 1.62 V header and checks
 that both give the same code and the same HD3 of every code, that the scan log shows 27 C only, that
@@ -1725,33 +3027,62 @@ Each failure met on the way, with its cause and fix. The block sections list the
   auxiliary devices add most of the output capacitance. Range and step error still hold there.
 - The DC decks of the stage first biased VAUX from a fixed bench voltage, which turned the auxiliary
   pair hard on at ss_hot (0.92 mA). The deck now takes VAUX from the auxiliary DAC.
+- The first drawn core lost 4 dB of chain gain at 670 MHz on its C-only extraction (15.46 dB against
+  about 19.5 dB on the schematic at tt). Its bank alternated P and N units with the OUTP and OUTN
+  trunks side by side and 8 um metal4 spines crossing every row, so the two outputs coupled by 869 fF,
+  which a differential signal sees twice. Shared trunks, crossings dropped to metal2 under the other
+  output's spines, rails beyond the unit heads and 4 um spines cut it to 343 fF, and the chain gain at
+  tt came back to 16.9 dB. Most of what is left is the source-to-drain stripe coupling inside the
+  switches (177 fF).
+- Magic extracts every finger of a generated transistor as a device of its own (832 in the core
+  against 197 in the schematic). The trim took 375 s of CPU on that netlist against 22 s on the
+  schematic, and a sign-off run would not fit CI. ``codgm3/fingers.py`` merges parallel fingers into
+  one device each (74 devices) and keeps every extracted capacitor, and the benches simulate that
+  netlist through the ``extracted`` key. The ac bench at tt gave 16.87 dB on both netlists.
+- With ``extracted`` set, ``signoff extract`` checks the given netlist rather than writing Magic's, so
+  ``make extracted`` calls it on a copy of signoff/dmgtr.toml without that key.
+- Shunt 6 at 0.504 um units broke Magic's P+poly.1a rule (0.34 um body against 0.35 um). The netlist
+  now has 0.51 um units for shunts 5 and 6.
+- On the extracted core the top gain steps shrink at every corner (12 to 13 was 1.44 dB at ss_hot),
+  because the output pole at 570 MHz weighs most at the highest load resistance. The step error at
+  ss_hot read 0.56 dB. We refitted the shunts on the extracted core's tt steps, with each step set to
+  the middle of its spread over the five extracted corners, and the largest step error fell to
+  0.35 dB.
 
 Rows missed and the attempts behind them
 =========================================
 
-Three rows are missed on the schematic. They stay on signoff/pending with their figures.
+Three binding rows are missed on the extracted core and stay on signoff/pending with their figures:
+gain_max and function at ss_cold, ss_hot and ff_hot_lowv, and nf at ss_hot and ff_hot_lowv. Every other
+binding row holds at all five corners, iip3 and gain_range among them. The figures are in the chain
+table above.
 
-- gain_max and function. 15.66 and 15.58 dB at ss_cold, 15.91 and 15.85 dB at ss_hot, against 16 dB.
-  Both are the band edge at 670 MHz, 1.5 dB below the band's low end.
-- nf. 6.96 dB at ss_hot against 6 dB. The balun alone gives 5.0 dB there and the DMGTR stage's input
-  noise resistance is 144 ohm.
+The band-edge gain is lost at the DMGTR output. Its resistance at code 13 is about 70 ohm per side (the
+loads, the gain trim and the main pair's output resistance), and the drawn core adds about 1.4 pF of
+differential load to the 1 pF of the schematic, so the output pole falls from about 2.3 GHz to about
+1 GHz. The NF follows it, because with less stage gain at the band edge the noise of the output buffer
+and the loads counts more.
 
-The attempts, each run with ``signoff sim`` at the named corners on the schematic:
+The attempts since the revision, each with the bench and netlist behind it:
 
-1. Balun noise. The first balun gave 5.3 dB NF alone at tt. We raised the CS to CG ratio to about four,
-   moved gain to the CG side and raised RFIN to 0.40 V, which gave 4.21 dB at 7.8 mA. A 9.9 mA version
-   reached only 3.9 dB, and a weak-inversion CS reached 4.1 dB at the cost of 4 dB of IIP3 and 3 dB of
-   S11, so neither was kept. The kit's NMOS drain noise at 570 MHz is about 1.9 times 4kT gm, which is
-   where the 3.5 dB budget is lost.
-2. Chain with 5% bottom plates and 4 pF main coupling (ac and noise at all four corners): 16.2 dB and
-   6.15 dB at tt, 14.8 dB gain at ss_cold and 7.3 dB NF at ss_hot.
-3. Coupling of both pairs cut to 3.2 pF with 2% plates (tt): 17.5 dB gain and 5.6 dB NF, but the DMGTR
-   improvement fell to 3.9 dB, because the auxiliary gates then kept only about 75% of the swing.
-4. Main coupling 3.2 pF, auxiliary coupling 16 pF, 2% plates, with the shunts fitted again (the
-   committed design): 17.10 dB and 5.80 dB at tt, 15.66 dB gain at ss_cold and 6.96 dB NF at ss_hot.
+1. First fit of the revised stage (850 ohm trim, fixture at 71 mV per tone, schematic). Gain 19.8 to
+   22.0 dB and NF 3.8 to 5.5 dB at the five corners, every row met on the schematic. At the fixture
+   level of the new balun the improvement at ss_cold fell to 2.89 dB.
+2. Gain trim of 330 ohm (schematic). Improvement 5.02 dB at ss_cold, gain 17.3 dB at ff_hot_lowv, NF
+   5.66 dB at ss_hot. The first drawn core then gave 15.46 dB at tt (ac bench, extracted core).
+3. Core redrawn for low output coupling (P to N coupling 869 to 343 fF). ac bench on the extracted
+   core: 16.87 dB at tt, 15.55 dB at ff_hot_lowv, 15.02 dB at ss_cold; noise bench 6.13 dB at ss_hot.
+4. Trims from 276 to 508 ohm (dmgtr bench at ss_cold, schematic): 5.43, 5.02, 4.64, 4.41 and 3.88 dB
+   of improvement at 276, 327, 400, 418 and 508 ohm. The 508 ohm trim would give back about 1.2 dB of
+   gain but miss the improvement row at ss_cold, which has been met since the first circuit, so we kept
+   327 ohm. On the extracted core the improvement at ss_cold is 5.93 dB.
 
-By analysis, closing the gain needs a lower CG load in the balun with a matching rise of its CS gm, or
-less capacitance at the DMGTR input, which with the present auxiliary devices (1000 um per side) means
-a smaller auxiliary pair at higher current density. Closing the NF at ss_hot needs the main pair at the
-planned 25 to 30 mS per side (R_n under 90 ohm) and about 0.5 dB less balun NF, which the balun's study
-puts above 10 mA. Both change the block budgets and are the next design step.
+By analysis, closing the gain without losing the improvement at ss_cold needs one of:
+
+- a DMGTR output with less capacitance, for example the bank with its P units on one half and the N
+  units mirrored on the other (about 0.26 pF less differential load) and switches whose source and
+  drain stripes are shorter than the 5 um fingers;
+- more auxiliary current when cold, so the trim can come off: the optimum code at -40 C is 14 against 8
+  at 27 C, and a CTAT share in the DAC reference (VGS over R, with its own start-up) would give it;
+- a return node for the loads held at a fixed low level (CV1, CV2), which separates the output level
+  from the gain and gives the auxiliary drains their headroom at ss_cold.

@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it and saw only the requirements and
 the plan. Findings DR1 to DR12 came from that review. Findings SR1 to SR5 came from a second reading of
-the plan and the specification. Each row names the failing case, its severity, the fix that the plan or
-the design now carries, and the test or run that covers it with its result. Results name the run that
-made them, and all of them are schematic results (no layout exists yet).
+the plan and the specification. Findings R1 to R8 came from a review of the first circuit by
+simulation, RV1 to RV4 from a review of the revised plan by hand calculation and DC sweeps, and CV1 to
+CV7 from a review of the changed DMGTR plan (NMOS auxiliary pair, gate bias from the output level, NMOS
+replica DAC) by a reviewer who saw only the specification and that plan. Each row names the failing case,
+its severity, the fix that the plan or the design now carries, and the test or run that covers it with
+its result. Unless a row says otherwise, results are from the sign-off run of commit 797e926 (``.ci/run``
+on a clean clone), with the DMGTR core extracted from its drawn layout and the other blocks schematic.
 
 .. list-table::
    :header-rows: 1
@@ -33,13 +37,13 @@ made them, and all of them are schematic results (no layout exists yet).
      - PMOS shunt switches at an NMOS core's 1.2 V output put the output pole near 500 to 860 MHz.
      - blocks
      - PMOS core with its loads to VSS and NMOS shunt switches with more than 1.1 V of gate drive.
-     - PMOS core with NMOS switches, 1.27 V or more of gate drive at every corner (``make dc``). ac bench: gain at code 13 from 470 to 670 MHz, lowest 17.10 dB at tt and 15.66 dB at ss_cold (row gain_max missed at the slow corners, pending). steps bench: step error 0.06 to 0.17 dB at every corner. Design notes: output node 70 ps at tt, 95 ps at ss_hot, over the 80 ps of the plan at the slow corners.
+     - PMOS core with NMOS switches, 1.12 V or more of gate drive at every corner (``make dc``, crossing rows). steps bench: range 24.80 to 27.68 dB and step error 0.17 to 0.35 dB at the five corners. ac bench: gain at code 13, lowest over the band, 16.71 dB at tt and 14.85 dB at ss_cold (gain_max pending), because the drawn core's output node carries about 1.4 pF more than the schematic.
    * - DR4
      - The load drop grows by about 35% from tt to ss_hot under constant-gm bias and pushes the outputs
        out of the switches' and the follower's range.
      - blocks
      - Load drop under 0.35 V at tt, DC levels of every block tabulated at all four corners.
-     - DC table of the design notes at all four corners: load drop 0.31 V at tt, 0.35 V at ss_hot. Signoff run at ss_hot: IIP3 +1.87 dBm and range 24.84 dB met, function 15.85 dB missed (pending, gain at 670 MHz).
+     - DC table of the design notes at all five corners: load drop 0.41 V at tt, 0.47 V at ss_hot, 0.50 V at ff_hot_lowv. The revision raised the level on purpose for the NMOS auxiliary drains (RV1). At ss_hot: IIP3 -3.20 dBm and range 25.20 dB met, function 14.94 dB missed (pending).
    * - DR5
      - An instance temp= on the NF source makes noise at 317 K, so a true 6.02 dB reads 5.73 dB.
      - blocks
@@ -49,7 +53,7 @@ made them, and all of them are schematic results (no layout exists yet).
      - At 11 mS per side the DMGTR input noise resistance of 180 to 240 ohm adds about 1 dB of NF.
      - blocks
      - The stage is budgeted by R_n, at most 90 ohm, with 25 to 30 mS per side and R_L near 100 ohm.
-     - noise bench at every corner: 5.80 dB at tt, 6.96 dB at ss_hot (row nf missed there, pending). Design notes: R_n of the DMGTR stage 112 ohm at tt and 144 ohm at ss_hot, above the 90 ohm budget.
+     - noise bench at every corner: 5.02 dB at tt, 6.18 dB at ss_hot and 6.14 dB at ff_hot_lowv (nf pending; 5.66 dB at ss_hot on the schematic). Design notes: R_n of the DMGTR stage 205 ohm at tt on the first fit, above the 90 ohm budget, and the balun's 16 dB in front of it.
    * - DR7
      - With the CS gate DC-coupled to RFIN the CG gate needs about 1.9 V at ss_cold.
      - blocks
@@ -101,17 +105,140 @@ made them, and all of them are schematic results (no layout exists yet).
      - blocks
      - The drawn core's netlist must carry the trunk, via and shunt-branch resistance, and the steps
        bench must run on it at every corner.
-     - Not built yet: the core is not drawn, and the rule stands in the pending item ``core-layout``.
+     - The core is drawn with branch wiring of 0.32 to 0.52 ohm for shunts 1 to 4 and at most 1.96 ohm for the others (nodal estimate, design notes). The steps bench on Magic's RC extraction at ss_hot (``make core-rc``) was started and stopped unfinished, because the extraction holds 96,190 resistors; it stays in the pending item ``core-wiring-rc``. The C-only extraction runs in every bench.
    * - SR4
      - Without a set drive level the DMGTR fixture can show a large improvement at a small signal while
        the fifth-order term spoils it at the real level.
      - blocks
-     - The DMGTR fixture and the trim apply 71 mV peak differential per tone, what the balun delivers for
-       -25 dBm at the pin.
-     - The trim and the dmgtr bench apply 71 mV peak differential per tone; improvement 9.09 dB at tt and 4.78 dB at ss_hot at that level.
+     - The DMGTR fixture and the trim apply what the balun delivers for -25 dBm at the pin, 112 mV
+       peak differential per tone with the revised balun's 16 dB (71 mV with the first balun).
+     - The trim and the dmgtr bench apply 112 mV peak differential per tone; improvement 5.96 dB (ss_cold) to 11.68 dB (tt) at that level. At 71 mV the same stage had looked 1.4 dB better at ss_cold.
    * - SR5
      - A load strobe unsynchronised to the 50 MHz clock can load some registers and not others.
      - logic
      - The strobe is to be synchronised, loading once on its rising edge, with its minimum width and the
        code hold time stated.
      - Not built yet: the rule stands in the pending item ``ctrl-logic``.
+   * - R1
+     - The DMGTR input put 1.86 pF on each balun output (auxiliary gates 0.87 pF, plates 0.38 pF, main
+       gates 0.34 pF, Miller 0.15 pF), so the gain fell 1.0 to 1.5 dB across the band and gain_max and
+       function missed at the slow corners.
+     - blocks
+     - NMOS auxiliary pair at a fifth of the PMOS width, neutralisation capacitors to the in-phase
+       outputs, coupling at ten times the gate capacitance.
+     - Design notes, input capacitance by part (.ac at tt, schematic): 0.90 pF per side at code 13,
+       1.28 pF at code 0. ac bench: 16.71 dB at tt and 14.85 to 17.79 dB over the corners on the extracted core (gain_max pending, see the rows missed in the design notes).
+   * - R2
+     - The auxiliary pair carried 30% of the stage's gm, so the stage's CMRR was 7.5 dB.
+     - costs margin
+     - Auxiliary share at most 15%.
+     - Share 6.8 to 10.7% at the trimmed codes (.op, schematic, five corners). ac bench prints cmrr_db
+       and cmrr_off_db at every corner: 8.8 to 10.3 dB on, 11.5 to 13.3 dB off, within 2.3 to 4.0 dB at every corner.
+   * - R3
+     - At ff, 1.62 V, 105 C with low passives the chain gave 15.1 dB, 7.2 dB NF and 3.5 dB of
+       improvement, a crossing that the block crossings had not caught.
+     - blocks
+     - ``make crossings`` runs ac, noise, dmgtr and twotone over the 24-point grid on the whole chain;
+       that point is the corner ff_hot_lowv of signoff/codgm3.toml and signoff/dmgtr.toml.
+     - Grid run recorded in runs/crossings (schematic): no row missed at any point; the design notes
+       list the points outside the budgets. Signoff at ff_hot_lowv: improvement 8.61 dB, range 24.80 dB, IIP3 -0.49 dBm met; gain 15.40 dB and NF 6.14 dB missed (pending).
+   * - R4
+     - The code trimmed at 27 C lost its match when hot (4.8 dB at ss_hot, 3.5 dB at ff_hot_lowv).
+     - blocks
+     - Auxiliary devices sized so that their gm3 peak at 105 C lies above the need there; the optimum
+       code at -40, 27 and 105 C was measured and no PTAT share added (CV7).
+     - dmgtr bench (extracted core): 5.96 dB (ss_cold) to 11.68 dB (tt) at the five corners, on signoff/codgm3.toml and as iip3_improvement_core on signoff/dmgtr.toml. Grid: 6.2 dB or more at every hot point.
+   * - R5
+     - NF 6.96 dB at ss_hot, where the balun alone gave 5.0 dB and the DMGTR R_n was 144 ohm.
+     - blocks
+     - Balun CG load 292 ohm with the CS side matched (balun alone 4.31 dB worst over the grid), main
+       pair at 26 mS per side.
+     - noise bench: 5.02 dB at tt, 6.18 dB at ss_hot and 6.14 dB at ff_hot_lowv on the extracted core (5.66 dB at ss_hot on the schematic). The row stays on signoff/pending with its attempts.
+   * - R6
+     - mu was 1.009 at 10 GHz on the schematic, and the drawn core adds output capacitance.
+     - costs margin
+     - Stability bench on the extracted core.
+     - stability bench on the extracted core: lowest 1.0094 (ss_cold) over the five corners, met.
+   * - R7
+     - Drawn trunks, vias and shunt branches add series resistance that a C-only extraction hides.
+     - blocks
+     - Branch wiring under 1 ohm for shunts 1 to 4 and 2 ohm for the others; steps on an RC extraction.
+     - ``make core-rc`` (steps bench at ss_hot on Magic's RC extraction against the C-only one): started and stopped unfinished, because the RC extraction holds 96,190 resistors (pending item core-wiring-rc). A nodal estimate of the drawn wiring gives a step shift of 0.03 dB or less.
+   * - R8
+     - The PMOS replica sat at 0.77 V against 1.5 V on the auxiliary drains, so DIBL made the copy
+       1.7 times its ratio and the code drifted with VDD.
+     - costs margin
+     - NMOS replica whose drain a cascode holds at a copy of the output level.
+     - DC check (benches/dc, five corners): auxiliary current within 1.3% of ten times the replica's.
+       dmgtr bench at both supply ends over the grid (runs/crossings).
+   * - RV1
+     - NMOS auxiliary drains need the outputs near 0.45 V, where the main pair with its gates at VSS
+       leaves saturation at the two-tone peaks and the switches keep only 1.1 V of drive.
+     - costs margin
+     - Main gates at 0.44 of the output level through a sense divider; no tail cascode.
+     - Design notes, margins at the two-tone peaks (fixture transient, schematic): main pair 0.18 V or
+       more at every corner with the auxiliary pair on and off; switch drive 1.09 V at ff_hot_lowv,
+       1.14 V or more elsewhere. Rows crossing_drop and crossing_switch_drive: load drop 0.50 V and drive 1.12 V at ss_hot, 0.30 V and 1.32 V at ss_cold, met.
+   * - RV2
+     - A smaller share takes 0.85 dB off the improvement unless the cancellation improves.
+     - blocks
+     - Residual gm3 budget of 34% of the main pair's.
+     - Residual 2.8 to 28.9% on the first fit (ss_cold highest); dmgtr bench at every corner and over
+       the grid.
+   * - RV3
+     - At x = 0.18 a 15% share gives about 10.4 dB of CMRR and the plain stage about 15 dB.
+     - costs margin
+     - CMRR with the auxiliary pair on within 5 dB of the plain stage's.
+     - ac bench, cmrr_db and cmrr_off_db at every corner (see R2). The tail node carries about 0.67 pF
+       on the extracted core, which is what holds the plain stage's CMRR near 13 dB at 570 MHz.
+   * - RV4
+     - At 105 C the PMOS auxiliary device of the first circuit peaked at 0.60 A/V3, under what it gave
+       at 27 C, so no current restored the cancellation when hot.
+     - blocks
+     - NMOS auxiliary devices of 320 um at L 0.25, far below their gm3 peak at the trimmed code.
+     - Optimum code at tt: 14 at -40 C, 8 at 27 C, 8 at 105 C (fixture, schematic); improvement with
+       the held code 7.5 dB at -40 C and 11.2 dB at 105 C.
+   * - CV1
+     - The plan's output level and main gm/ID fix the DMGTR gain near 10 to 12 dB, so the output swing
+       is 0.22 to 0.27 V per side and the auxiliary drains reach triode when cold.
+     - blocks
+     - We kept the loads to VSS and took the gain down by a fixed differential trim (about 330 ohm)
+       that carries no DC, which also had to absorb the balun's 4 dB more gain.
+     - dmgtr bench at ss_cold (schematic): 2.89 dB without the final trim, 5.02 dB with it. Design
+       notes, DMGTR iterations 8, 12 and 13.
+   * - CV2
+     - Under constant-gm bias the output level spreads 1.8 times over temperature (0.31 V cold to
+       0.57 V hot at 1.62 V), so no single level fits.
+     - blocks
+     - Not fixed by a regulated return node. The level runs from 0.28 V (ss_cold) to 0.53 V
+       (ff_hot_lowv), the trim holds the swing, and the switch drive at ff_hot_lowv is 1.09 V.
+     - Crossing rows at the slow, low-resistor points (see RV1); grid run; the improvement at the
+       cold, high-resistor points is the lowest of the grid (4.55 to 5.11 dB).
+   * - CV3
+     - The output buffer loses headroom if the DMGTR level rises to 0.50 to 0.59 V.
+     - costs margin
+     - Level held at 0.53 V or less by the loads.
+     - crossing bench prints buffer_headroom_v; twotone at ss_hot and ff_hot_lowv: -3.20 dBm at ss_hot and -0.49 dBm at ff_hot_lowv, met.
+   * - CV4
+     - 100 to 200 um of NMOS cannot cancel at a 15% share, and -40 C sets the width.
+     - blocks
+     - 320 um at L 0.25 per side, in weak inversion at the trimmed code.
+     - Share 6.8 to 10.7%; dmgtr bench at the cold corners: 5.96 dB at ss_cold and 9.29 dB at ff_cold.
+   * - CV5
+     - 0.9 pF per side cannot be met with a 25 to 30 mS PMOS main pair.
+     - costs margin
+     - Neutralisation capacitors to the in-phase outputs.
+     - 0.90 pF per side at code 13 and 1.28 pF at code 0 on the schematic (.ac at tt). The extracted
+       gate nodes add about 0.1 to 0.15 pF to VSS each.
+   * - CV6
+     - A diode replica sits at 0.57 to 0.73 V against 0.30 to 0.57 V on the auxiliary drains, so the
+       copy ratio moves 17% cold.
+     - costs margin
+     - Cascode on the replica, its gate from a copy of the output level.
+     - DC check at five corners: ratio 0.995 to 1.013.
+   * - CV7
+     - A PTAT share cannot follow the cancellation optimum, which needs more current when cold.
+     - costs margin
+     - No PTAT share. A CTAT share was not built, so the cold corner stays the weakest.
+     - Optimum code 14 at -40 C against 8 at 27 C (tt); improvement at ss_cold 5.96 dB and 4.55 dB at
+       ff_lv_cold_rhigh on the grid.

@@ -3,52 +3,59 @@
 codgm3 is a UHF programmable-gain amplifier for a mobile digital-TV tuner, designed at transistor level on
 SKY130 at 1.8 V for 470 to 670 MHz. A noise-cancelling common-gate plus common-source balun matches the
 50 ohm input and turns it differential. The DMGTR stage follows. Its tail-fed PMOS main pair keeps the
-CMRR, and an AC-coupled pseudo-differential PMOS auxiliary pair biased near threshold adds the positive
-gm3 that cancels the main pair's negative gm3. Thirteen switched res_high_po shunts across the DMGTR loads
-set 14 gains 2 dB apart. A PMOS source follower drives the mixer. One constant-gm reference biases every
-block, and a 5-bit current DAC into a diode replica of the auxiliary device holds the auxiliary gates near
-threshold.
+CMRR, and an AC-coupled pseudo-differential NMOS auxiliary pair biased near threshold, with its sources at
+VSS and its drains on the same loads, adds the positive gm3 that cancels the main pair's negative gm3. The
+main gates are biased from a fraction of the stage's own output level. Thirteen switched res_high_po
+shunts across the DMGTR loads set 14 gains 2 dB apart. A PMOS source follower drives the mixer. One
+constant-gm reference biases every block, and a 5-bit PMOS current DAC into an NMOS diode replica of the
+auxiliary device, its drain held at the output level, holds the auxiliary gates near threshold.
 
 ```
- 50 ohm                                  AC coupling                                 mixer load
- source --> RFIN --[ balun ]--- diff ---||--[ dmgtr: PMOS main pair + tail ]--[ obuf ]--> OUTP/OUTN
-                    CG + CS                  [    PMOS aux pair, loads to VSS ]
-                                                  ^ VAUX          ^ T1..T13
-                            [ auxdac ] <- A[4:0]                [ gdec ] <- G[3:0]
-                            [ bias: beta multiplier + start-up ] -> IB to every block
+ 50 ohm                                  AC coupling                                   mixer load
+ source --> RFIN --[ balun ]--- diff ---||--[ dmgtr: PMOS main pair + tail, loads to VSS ]--[ obuf ]--> OUTP/OUTN
+                    CG + CS                  [ NMOS aux pair to VSS, gates from VAUX      ]
+                                             [ main gates from the output level           ]
+                                                  ^ VAUX                    ^ T1..T13
+                  [ auxdac: PMOS DAC + NMOS replica ] <- A[4:0]           [ gdec ] <- G[3:0]
+                  [ bias: beta multiplier + start-up ] -> IB to every block
 ```
 
 ## Results
 
-Figures from `signoff run signoff/codgm3.toml` on a clean clone of this tree (`.ci/run`), every block as
-transistors, on the schematics with junction areas and estimated wire capacitors.
-No layout is drawn yet and no figure comes from the model. "Worst" is the worst of the four corners (tt,
-ss_hot, ff_cold, ss_cold).
+Figures from `.ci/run` on a clean clone of commit 797e926 (`signoff run` on signoff/codgm3.toml and
+signoff/dmgtr.toml). The DMGTR core is the C-only extraction of the drawn cell (`make core`, `make extracted`)
+in every bench, and every other block is its schematic with junction areas and estimated wire
+capacitors. No figure comes from the model. "Worst" is the worst of the five corners (tt, ss_hot,
+ff_cold, ss_cold and ff_hot_lowv, the last being ff, 1.62 V, 105 C with low passives).
 
 | Figure | Typical target | tt | Worst | Limit | Status |
 |---|---|---|---|---|---|
-| gain at code 13, lowest over 470-670 MHz (ac) | 19 dB | 17.10 dB | 15.66 dB (ss_cold) | >= 16 dB | missed at ss_cold and ss_hot, pending |
-| tone gain in the two-tone run (twotone) | | 17.07 dB | 15.58 dB (ss_cold) | >= 16 dB | met at tt, missed at ss_cold and ss_hot, pending |
-| IIP3 at code 13, worst pair and side (twotone) | -6 dBm | -1.40 dBm | -3.44 dBm (ss_cold) | >= -10 dBm | met |
-| IIP3 over 10 mismatch samples at tt (twotone) | | -1.70 dBm worst | | >= -10 dBm | met |
-| DMGTR improvement over auxiliary off (dmgtr) | 8 dB | 9.09 dB | 4.78 dB (ss_hot) | >= 4 dB | met |
-| NF at code 13, highest over the band (noise) | 4.5 dB | 5.80 dB | 6.96 dB (ss_hot) | <= 6 dB | missed at ss_hot, pending |
-| S11, highest over the band and codes (ac) | -12 dB | -16.1 dB | -14.2 dB (ss_hot) | <= -9 dB | met |
-| gain range at 570 MHz (steps) | 26 dB | 26.59 dB | 24.84 dB (ss_hot) | >= 24 dB | met |
-| step error at 570 MHz (steps) | 0.25 dB | 0.06 dB | 0.17 dB (ff_cold) | <= 0.5 dB | met |
-| power at code 13, auxiliary code 31 (power) | 35 mW | 35.5 mW | tt only | <= 42 mW | met |
-| start-up settling, 1 us and 10 ms ramps (startup) | | 0.006 us | 0.39 us (ss_cold) | <= 10 us | met |
-| lowest mu, 10 MHz to 10 GHz, codes 0 and 13 (stability) | | 1.010 | 1.009 | >= 1 | met |
-| adjacent auxiliary codes with 6 dB improvement (trim) | 4 | 17 | tt only | >= 4 (stretch) | met |
-| CMRR of the DMGTR stage at 570 MHz (ac) | | 7.5 dB | | no row | printed |
-| trimmed auxiliary code | 4 to 27 | 10 | 8 to 10 | | |
+| gain at code 13, lowest over 470-670 MHz (ac, extracted core) | 19 dB | 16.71 dB | 14.85 dB (ss_cold) | >= 16 dB | missed at ss_cold, ss_hot and ff_hot_lowv, pending |
+| tone gain in the two-tone run (twotone, extracted core) | | 16.57 dB | 14.49 dB (ss_cold) | >= 16 dB | met at tt, missed at ss_cold, ss_hot and ff_hot_lowv, pending |
+| IIP3 at code 13, worst pair and side (twotone, extracted core) | -5.6 dBm | -2.52 dBm | -7.86 dBm (ss_cold) | >= -10 dBm | met |
+| IIP3 over 10 mismatch samples at tt (twotone, extracted core) | | -2.87 dBm worst | | >= -10 dBm | met |
+| DMGTR improvement over auxiliary off (dmgtr, extracted core) | 5 dB | 11.68 dB | 5.96 dB (ss_cold) | >= 4 dB | met, also as iip3_improvement_core of the drawn core |
+| NF at code 13, highest over the band (noise, extracted core) | 4.5 dB | 5.02 dB | 6.18 dB (ss_hot) | <= 6 dB | missed at ss_hot and ff_hot_lowv, pending |
+| S11, highest over the band and codes (ac, extracted core) | -12 dB | -14.7 dB | -13.2 dB (ff_cold) | <= -9 dB | met |
+| gain range at 570 MHz (steps, extracted core) | 26 dB | 26.90 dB | 24.80 dB (ff_hot_lowv) | >= 24 dB | met |
+| step error at 570 MHz (steps, extracted core) | 0.25 dB | 0.17 dB | 0.35 dB (ff_cold) | <= 0.5 dB | met |
+| power at code 13, auxiliary code 31 (power, extracted core) | 35 mW | 37.1 mW | tt only | <= 42 mW | met |
+| start-up settling, 1 us and 10 ms ramps (startup, extracted core) | | 0.005 us | 0.38 us (ss_cold) | <= 10 us | met |
+| lowest mu, 10 MHz to 10 GHz, codes 0 and 13 (stability, extracted core) | | 1.011 | 1.009 (ss_cold) | >= 1 | met |
+| adjacent auxiliary codes with 6 dB improvement (trim, extracted core) | 4 | 10 | tt only | >= 4 (stretch) | met |
+| DRC and LVS of the drawn core (signoff/dmgtr.toml) | | | | zero errors, match | met |
+| CMRR of the DMGTR stage at 570 MHz, on and off (ac, extracted core) | within 5 dB | 9.6 and 13.1 dB | 8.8 and 12.5 dB (ss_hot) | no row | printed |
+| trimmed auxiliary code (twotone, extracted core) | 4 to 27 | 6 | 4 to 8 | | |
 
+The same chain over the 24-point grid of process, supply ends, temperature ends and passive extremes
+(`make crossings`, every block schematic, commit e32d978) met every row at every point. Its table is in
+runs/crossings and in doc/design_notes.rst, which also records the attempts behind every missed row.
 Plots of the gain by code, the gain over the band and the improvement by auxiliary code at tt are in
-doc/plots (`make plots`, from the same run's ngspice output).
+doc/plots (`make plots`, from the sign-off run's ngspice output), beside a picture of the drawn core
+(`make core-plot`).
 
-The cascade model, the registered control logic with its reset test and flow, the drawn core and the
-datasheet are not built yet. signoff/pending lists them with every missed row, and doc/design_notes.rst
-records the attempts behind each miss.
+The cascade model, the registered control logic with its reset test and flow, and the datasheet are not
+built yet. signoff/pending lists them with every missed row.
 
 ## Pinout
 
@@ -68,12 +75,14 @@ The auxiliary code is chosen once per process corner at 27 C and 1.8 V (`codgm3/
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: balun, dmgtr, obuf, bias, auxdac |
+| layout/ | the Magic script that draws the DMGTR core from the kit's device generators |
 | rtl/ | the gain decoder gdec in SystemVerilog and its Yosys script |
 | top/ | codgm3.spice, which connects the blocks |
 | benches/ | the sign-off benches, their fixtures and the operating-point decks |
-| codgm3/ | gm/ID tables, measurements, trim, decoder netlister and DC tables |
+| codgm3/ | gm/ID tables, measurements, trim, decoder netlister, DC tables, grid runs, finger merging and plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code and the trim; planted faults |
+| tests/ | tests of the measurement code, the trim, the grid table and the finger merging; planted faults |
+| runs/ | recorded runs outside CI (the grid of crossings) |
 | doc/ | design notes and the design review |
 
 ## Use
@@ -83,13 +92,21 @@ make typ     # twotone, ac and noise at tt: gain, IIP3, NF, S11, CMRR and aux_co
 make test    # measurement tests, the decoder bench, then signoff run on every configuration
 ```
 
+`make typ` runs the typical corner alone, without the mismatch set, and takes about one twotone run.
+
 `make corners` and `make mc` repeat the typical runs at the other corners and over the mismatch set and
-record them under runs/. `make gmid` builds the gm/ID tables, `make dc` the DC table of every block at the
-four corners, `make gdec` the decoder's transistor netlist, and `make plots` the plots under doc/plots from the last sign-off run.
+record them under runs/. `make crossings` runs ac, noise, dmgtr and twotone once over the 24-point grid
+and records the table under runs/crossings (about 20 minutes on 8 cores). `make core` draws the DMGTR core
+into build/core, `make extracted` extracts it with Magic through `signoff extract` and merges each
+transistor's fingers into one device for the benches, `make core-plot` draws its picture, and `make
+core-rc` compares the steps at ss_hot on Magic's RC extraction with the C-only one. `make gmid` builds
+the gm/ID tables, `make dc` the DC table of every block at the five corners, `make gdec` the decoder's
+transistor netlist, and `make plots` the plots under doc/plots from the last sign-off run. GDS and
+extraction output are built, never committed.
 
 ## Tools
 
-The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, GNU make, Python 3.11 with the
+The project needs ngspice 45, Magic, netgen and KLayout for the drawn core, Yosys with read_slang, Icarus Verilog, GNU make, Python 3.11 with the
 packages of requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest), the SKY130 kit under
 PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `make test` ends with `signoff run`
 on every configuration in signoff/. Its last line is the verdict, and only SIGNOFF PASS is signed off.
