@@ -65,8 +65,9 @@ XRDN OUTN DMID VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
 * SHUNT BANK
 * Each shunt is R/2, switch, R/2 across the outputs, so the switch sits at the output common mode.
 * Two 8 um inverters from the line drive the switch gate to VDD when Tk is asserted.
-* The top steps shrink by up to 0.4 dB at the hot corners, so the shunts are fitted at tt to steps that
-* rise from 2.0 dB at the bottom codes to 2.2 dB at the top, which centres every step over the corners.
+* The top steps of the drawn core shrink by up to 0.6 dB at the hot corners, so the shunts are fitted at
+* tt on the extracted core to steps that rise from 2.0 dB at the bottom codes to about 2.1 dB at the top,
+* which centres every step over the five corners.
 * Shunt 1
 XRS1P0 OUTP S1P VSS sky130_fd_pr__res_high_po w=5.73 l=1.022
 XRS1N0 OUTN S1N VSS sky130_fd_pr__res_high_po w=5.73 l=1.022
