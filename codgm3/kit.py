@@ -16,13 +16,6 @@ CORNERS = {
     "ff_hot_lowv": ("ff", "low", "low", 105, 1.62),
 }
 
-# Crossings the specification's ranges allow beyond the four signed-off corners
-CROSSINGS = {
-    "ss_hot_rlow": ("ss", "low", "low", 105, 1.62),
-    "ss_cold_rlow": ("ss", "low", "low", -40, 1.62),
-    "ff_cold_rhigh": ("ff", "high", "high", -40, 1.98),
-}
-
 RESCAP = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
 
 
@@ -39,7 +32,7 @@ def grid():
 
 def header(corner):
     """Model lines for one corner or grid point, mismatch off."""
-    process, res, cap, temp, vdd = {**CORNERS, **CROSSINGS, **grid()}[corner]
+    process, res, cap, temp, vdd = {**CORNERS, **grid()}[corner]
     continuous = COMBINED / "continuous"
     lines = [f"* {corner}"]
     lines += [f".param {name}" for name in (

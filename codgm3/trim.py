@@ -25,7 +25,7 @@ CONFIRM_WINDOW = 100e-9
 def scan_deck(environment, codes):
     body = bench.dmgtr_fixture(environment, typical=True) + bench.supply()
     # One tone at the two-tone envelope's peak.
-    body += f".param f1={TONE:g} side_amplitude=112m second_amplitude=0\n"
+    body += f".param f1={TONE:g} side_amplitude={{2*tone_level}} second_amplitude=0\n"
     stop = (PERIODS + SETTLE_PERIODS) / TONE
     body += ".control\nsave v(dmgp) v(dmgn)\noption temp=27\n"
     for code in codes:

@@ -2225,6 +2225,15 @@ Trouble met
 - A metal3 rail piece shorter than its via2 between two spines broke met3.4, so such pieces are
   drawn in metal2 with the rest of the crossing.
 
+Wiring resistance
+-----------------
+
+``make core-rc`` runs the steps bench at ss_hot on Magic's RC extraction of the core and on the C-only
+one and compares range and step error. We started it once and stopped it unfinished: the RC extraction
+holds 96,190 resistors, and the bench's trim had not finished its code scan after 20 minutes. Until it
+has run, the nodal estimate of the wiring table above (a step shift of 0.03 dB or less) stands in, and
+signoff/pending keeps the item core-wiring-rc.
+
 Extracted core in the benches
 -----------------------------
 

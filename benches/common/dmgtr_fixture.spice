@@ -1,6 +1,8 @@
 * BALUN STAND-IN
 * Two tones per side at half the differential level that the balun delivers, through 50 ohm per side.
-.param acode=0 gcode=13 side_amplitude=56m second_amplitude=56m f1=500e6 f2=505e6 common=0
+* 56 mV per side and tone is what the balun gives for -25 dBm at the pin.
+.param tone_level=56m
+.param acode=0 gcode=13 side_amplitude={tone_level} second_amplitude={tone_level} f1=500e6 f2=505e6 common=0
 Vtone1_p drive_p tone_p dc 0 ac 0.5 sin(0 {side_amplitude} {f1})
 Vtone2_p tone_p bias_in dc 0 sin(0 {second_amplitude} {f2})
 Vtone1_n drive_n tone_n dc 0 ac 0.5 {180*(1-common)} sin(0 {-side_amplitude} {f1})

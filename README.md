@@ -54,8 +54,10 @@ Plots of the gain by code, the gain over the band and the improvement by auxilia
 doc/plots (`make plots`, from the sign-off run's ngspice output), beside a picture of the drawn core
 (`make core-plot`).
 
-The cascade model, the registered control logic with its reset test and flow, and the datasheet are not
-built yet. signoff/pending lists them with every missed row.
+The steps bench on an RC extraction of the drawn core (`make core-rc`) was started and stopped
+unfinished, because the extraction holds 96,190 resistors, so the wiring resistance rests on a hand
+estimate for now. The cascade model, the registered control logic with its reset test and flow, and the
+datasheet are not built yet. signoff/pending lists them with every missed row.
 
 ## Pinout
 
