@@ -1309,8 +1309,8 @@ that the trim picks at tt (7).
      - nfet_01v8, 32/0.25 um
      - a tenth of the auxiliary device, 11 uA at code 7
    * - XMS1 to XMS13
-     - nfet_01v8, 160 to 10 um at L 0.15
-     - on-resistance 0.17 to 0.41 of the shunt at tt
+     - nfet_01v8, 260 to 15 um at L 0.15
+     - on-resistance 0.17 to 0.32 of the shunt at tt
 
 We sized the main pair from DC sweeps of pfet_01v8. At L 0.18 it carries 9.3 uA/um at gm/ID 7.8 with
 a Cgg of 1.08 fF/um and a gm/gds near 17, while L 0.15 gives the same current density but a gm/gds of
@@ -1331,7 +1331,9 @@ couples the output common mode at the tone spacing into the differential IM3 (se
 
 The shunt bank keeps its structure, R/2, NMOS switch, R/2 per shunt, with two 8 um inverters from each
 line. We refitted the unit lengths by simulation (steps bench at tt) after widening the larger switches
-to an on-resistance of 0.17 to 0.30 of their shunts.
+to an on-resistance of 0.17 to 0.30 of their shunts, and twice more after the final gain trim and on the
+extracted core (iteration 14 and the design failures), each time with the switches scaled with their
+shunts.
 
 Main gate bias and headroom
 ---------------------------
