@@ -162,7 +162,7 @@ auxiliary devices need 250 to 300 um to cancel at a small share (CV4), and a PTA
 follow the cancellation optimum, which calls for more current when cold (CV7).
 
 We keep the balun's higher gain because it is what brings the NF under 6 dB at the hot corners. It costs
-chain IIP3 (-4.3 dBm at tt against -1.4 dBm before) and moves the weak point of the cancellation to the
+chain IIP3 (-2.5 dBm at tt on the extracted core against -1.4 dBm before) and moves the weak point of the cancellation to the
 cold, high-resistor, low-supply corner, where the output level is lowest.
 
 Crossings
