@@ -161,7 +161,8 @@ design: the output level spreads 1.8 times over temperature under the constant-g
 auxiliary devices need 250 to 300 um to cancel at a small share (CV4), and a PTAT share in the DAC cannot
 follow the cancellation optimum, which calls for more current when cold (CV7).
 
-We keep the balun's higher gain because it is what brings the NF under 6 dB at the hot corners. It costs
+We keep the balun's higher gain because it is what brought the NF under 6 dB at the hot corners on the
+schematic (5.66 dB at ss_hot, against 6.18 dB on the extracted core). It costs
 chain IIP3 (-2.5 dBm at tt on the extracted core against -1.4 dBm before) and moves the weak point of the cancellation to the
 cold, high-resistor, low-supply corner, where the output level is lowest.
 
