@@ -14,7 +14,8 @@ Chain
 The chain is balun, DMGTR stage, output buffer. One constant-gm reference feeds every block, and the
 auxiliary DAC sets the auxiliary gates. The gain lines come from the decoder's standard cells.
 
-The sign-off run of the whole configuration (``.ci/run`` on a clean clone of commit 797e926,
+The sign-off run of the whole configuration (``.ci/run`` on a clean clone of commit 797e926, repeated on
+43b1b34 with the same figures,
 ``signoff run signoff/codgm3.toml``) gave the following. The DMGTR core is the C-only extraction of the
 drawn cell with its fingers merged, and every other block is its schematic. Gain is the lowest over 470
 to 670 MHz at code 13, NF the highest over the band, IIP3 the worst side of the worse tone pair.

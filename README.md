@@ -22,7 +22,7 @@ auxiliary device, its drain held at the output level, holds the auxiliary gates 
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 797e926 (`signoff run` on signoff/codgm3.toml and
+Figures from `.ci/run` on a clean clone of commit 797e926, repeated on 43b1b34 with the same figures (`signoff run` on signoff/codgm3.toml and
 signoff/dmgtr.toml). The DMGTR core is the C-only extraction of the drawn cell (`make core`, `make extracted`)
 in every bench, and every other block is its schematic with junction areas and estimated wire
 capacitors. No figure comes from the model. "Worst" is the worst of the five corners (tt, ss_hot,
