@@ -9,7 +9,10 @@ export PYTHONPATH := $(CURDIR)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all gdec ctrl flow model datasheet core extracted core-plot core-rc gmid dc plots typ corners mc crossings pytest logic signoff test clean
+CAPS_CORNER ?= ss_cold
+CAPS_CODE ?= 8
+
+.PHONY: all gdec ctrl flow model datasheet core extracted core-plot core-rc caps gmid dc plots typ corners mc crossings pytest logic signoff test clean
 
 all: gdec ctrl core extracted
 
@@ -77,6 +80,11 @@ core-plot: core
 core-rc: gdec core extracted
 	mkdir -p runs
 	$(PYTHON) -m codgm3.wiring --corner ss_hot 2>&1 | tee runs/core_rc.txt
+
+# Capacitance of the drawn core on the balun outputs and its own outputs, schematic against extraction
+caps: gdec core extracted
+	mkdir -p runs
+	$(PYTHON) -m codgm3.capacitance --corner $(CAPS_CORNER) --code $(CAPS_CODE) | tee runs/capacitance_$(CAPS_CORNER).txt
 
 # DESIGN DATA
 gmid:
