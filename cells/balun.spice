@@ -18,22 +18,24 @@ XRLP0 VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=9.0
 XRLP1 VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=9.0
 
 * COMMON SOURCE
-* gm/ID 12 at L 0.15, 7.2 mA, 62 units of XMB2
-XMCS MID GCS VSS VSS sky130_fd_pr__nfet_01v8 w=496 l=0.15 nf=124 ad=72.5 as=72.5 pd=536.2 ps=536.2
+* gm/ID 12 at L 0.15, 8.1 mA, 69 units of XMB2
+XMCS MID GCS VSS VSS sky130_fd_pr__nfet_01v8 w=552 l=0.15 nf=138 ad=80.62 as=80.62 pd=596.3 ps=596.3
 * gm/ID 14 at L 0.15, 1.5 times the input device
-XMCC OUTN GCC MID VSS sky130_fd_pr__nfet_01v8 w=744 l=0.15 nf=186 ad=108.46 as=108.46 pd=802.2 ps=802.2
-XCC RFIN GCS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-* 68 ohm, equal gain with OUTP at the CS current
-XRLN0 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5.86
-XRLN1 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5.86
-XRLN2 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5.86
-XRLN3 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5.86
-XRLN4 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5.86
-XRLN5 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5.86
+XMCC OUTN GCC MID VSS sky130_fd_pr__nfet_01v8 w=828 l=0.15 nf=207 ad=120.64 as=120.64 pd=892.3 ps=892.3
+XCC RFIN GCS sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+* 61 ohm, equal gain with OUTP at the CS current
+XRLN0 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.2
+XRLN1 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.2
+XRLN2 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.2
+XRLN3 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.2
+XRLN4 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.2
+XRLN5 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.2
+XRLN6 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.2
 
-* Trim OUTN to the pole of OUTP. OUTN sees less than a quarter of the load resistance of OUTP, so it
-* needs over four times the capacitance to keep the two outputs in phase at 670 MHz.
-XCP OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+* Keep the OUTN pole well above the OUTP pole. At 670 MHz the larger OUTN swing gives more differential
+* gain than the phase error costs in uncancelled CG noise, so NF at the hot corners is lowest from 0.15 to
+* 1.3 pF and 0.6 dB higher at equal poles (3.9 pF). The low end is taken for gain at ss_cold.
+XCP OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * BIAS INPUT
 * gm/ID 12 at L 0.5, 50 uA
@@ -76,6 +78,6 @@ Cwire_mid MID VSS 10f
 Cwire_outp OUTP VSS 10f
 Cwire_outn OUTN VSS 10f
 * Bottom plate of XCC, which sits on the RFIN side. XCP, XCG and XCCAS have theirs on VSS.
-Cbottom_cc RFIN VSS 0.2p
+Cbottom_cc RFIN VSS 0.23p
 
 .ends balun
