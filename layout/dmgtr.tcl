@@ -147,6 +147,26 @@ proc part_width {l nf} {
     return [expr {$nf * [finger_pitch $l $nf] + 0.29}]
 }
 
+# Source or drain metal of the generator, only from the finger end that holds the stripe's bus. A
+# full-length metal1 stripe beside one of the other net doubles the coupling between the two nets.
+proc stripe_cover {result net yc half} {
+    if {![dict exists $result bus,$net]} {return 100}
+    lassign [dict get $result bus,$net] low high
+    set contact [expr {2 * $half - 0.12}]
+    if {$low > $yc} {
+        set reach [expr {$yc + $half - 0.06 - $low + 0.1}]
+        set sign -
+    } elseif {$high < $yc} {
+        set reach [expr {$high - $yc + $half - 0.06 + 0.1}]
+        set sign +
+    } else {
+        return 100
+    }
+    set percent [expr {int(ceil(100.0 * $reach / $contact))}]
+    if {$percent >= 100} {return 100}
+    return $sign$percent
+}
+
 # ROW OF TRANSISTOR PARTS
 # parts: {nf gate even odd}, even and odd being the nets of the even and odd stripes. A part whose
 # gate is its even net is a dummy. buses: metal2 over the fingers, top first. lines: gate lines above
@@ -185,7 +205,9 @@ proc mos_row {type l finger parts buses lines x0 yc {slot 0}} {
         set width [part_width $l $nf]
         set pitch [finger_pitch $l $nf]
         set xc [expr {$x + $width / 2.0}]
-        device sky130_fd_pr__${type}_01v8 [list w $finger l $l nf $nf guard 0 min_allc 0 topc 1 botc 1] $xc $yc
+        set cover [list [stripe_cover $result $even $yc $half] [stripe_cover $result $odd $yc $half]]
+        device sky130_fd_pr__${type}_01v8 [list w $finger l $l nf $nf guard 0 min_allc 0 topc 1 botc 1 \
+            viasrc [lindex $cover 1] viadrn [lindex $cover 0]] $xc $yc
 
         # gate bars on both ends; min_allc 0 puts a contact on every finger end, and the heads sit
         # closer than the poly and li spacing, so the bars must merge them
