@@ -782,8 +782,9 @@ set driver_x [expr {$gate_x(1) - 1.5 - ($n_right + 3.5)}]
 set vdd_x [expr {$driver_x + 1.0}]
 set middle_x [expr {$driver_x + $middle_offset}]
 set driver_vss_x [expr {$driver_x + $n_right + 2.0}]
-set channel_gmp_x [expr {$driver_x + $vdd_width / 2.0 + 3.0}]
-set channel_gap_x [expr {$channel_gmp_x + $channel_width + 0.6}]
+# gate channels just inside the outer spines, where the coupling capacitors sit above them
+set channel_gap_x [expr {[lindex [lindex $spines 0] 1] + $spine_width / 2.0 + 2.0 + $channel_width / 2.0}]
+set channel_gmp_x [expr {$channel_gap_x + $channel_width + 0.6}]
 set driver_pitch 0.4
 foreach stage $stages {
     set driver_pitch [expr {$driver_pitch + [dict get $stage finger] + 1.81 + 0.4}]
@@ -1189,22 +1190,19 @@ foreach sign {-1 1} {
         device sky130_fd_pr__cap_mim_m3_1 [list w [dict get $size w] l [dict get $size l]] $x $yc
         lappend plates($sign) [list [expr {$x - [dict get $size w] / 2.0 - 0.535}] [expr {$x + [dict get $size w] / 2.0 - 0.925}]]
     }
-    # outer plate to the GAP channel
-    set channel_x [expr {-$sign * $channel_gap_x}]
-    set edge [expr {$sign * ($x_aux + $w_aux / 2.0 + 0.93)}]
-    rect metal3 [expr {$channel_x + $sign * $channel_width / 2.0}] [expr {$yc - 2.0}] $edge [expr {$yc + 2.0}]
-    set channel_top([expr {$sign < 0 ? "GAP" : "GAN"}]) [expr {$yc + 2.0}]
+    # the GAP channel runs on up into the outer bottom plate
+    set channel_top([expr {$sign < 0 ? "GAP" : "GAN"}]) [expr {$yc - [dict get $couple_aux l] / 2.0 + 2.0}]
     # inner plate down, under the outer one in metal2, to the GMP channel
     set tab [expr {$sign * ($x_main - $w_main / 4.0)}]
     set low [expr {$cap_bottom + 0.2}]
     set plate_low [expr {$yc - [dict get $couple_main l] / 2.0}]
     rect metal3 [expr {$tab - 1.0}] $low [expr {$tab + 1.0}] $plate_low
-    stack 2 3 [expr {$tab - 0.8}] [expr {$low + 0.2}] [expr {$tab + 0.8}] [expr {$low + 3.8}]
+    stack 2 3 [expr {$tab - 0.8}] [expr {$low + 0.2}] [expr {$tab + 0.8}] [expr {$low + 1.8}]
     set channel_x [expr {-$sign * $channel_gmp_x}]
-    rect metal2 $channel_x $low $tab [expr {$low + 4.0}]
+    rect metal2 $channel_x $low $tab [expr {$low + 2.0}]
     set half [expr {$channel_width / 2.0 - 0.2}]
-    stack 2 3 [expr {$channel_x - $half}] [expr {$low + 0.2}] [expr {$channel_x + $half}] [expr {$low + 3.8}]
-    set channel_top([expr {$sign < 0 ? "GMP" : "GMN"}]) [expr {$low + 4.0}]
+    stack 2 3 [expr {$channel_x - $half}] [expr {$low + 0.2}] [expr {$channel_x + $half}] [expr {$low + 1.8}]
+    set channel_top([expr {$sign < 0 ? "GMP" : "GMN"}]) [expr {$low + 2.0}]
     # input plates joined over the top, clear of the bottom plate contact strip that the generator
     # draws in metal4 along the right edge of each capacitor
     lassign [lsort -real [concat {*}$plates($sign)]] a b c d
