@@ -170,8 +170,8 @@ proc stripe_cover {result net yc half} {
 # ROW OF TRANSISTOR PARTS
 # parts: {nf gate even odd}, even and odd being the nets of the even and odd stripes. A part whose
 # gate is its even net is a dummy. buses: metal2 over the fingers, top first. lines: gate lines above
-# and below the row, nearest first. slot: bus height, spread from the top to the bottom of the
-# fingers; 0 fills the fingers.
+# and below the row, nearest first, a pair {upper lower} taking one net above and the other below.
+# slot: bus height, spread from the top to the bottom of the fingers; 0 fills the fingers.
 proc mos_row {type l finger parts buses lines x0 yc {slot 0}} {
     global part_gap gate_width
     set offset [gate_offset $type]
@@ -192,10 +192,11 @@ proc mos_row {type l finger parts buses lines x0 yc {slot 0}} {
         incr index
     }
     set index 0
-    foreach net $lines {
+    foreach line $lines {
+        lassign [concat $line $line] upper lower
         set low [expr {$yc + $half + $offset + 0.9 + $index * ($gate_width + 0.5)}]
-        dict set result top,$net [list $low [expr {$low + $gate_width}]]
-        dict set result bottom,$net [list [expr {2 * $yc - $low - $gate_width}] [expr {2 * $yc - $low}]]
+        dict set result top,$upper [list $low [expr {$low + $gate_width}]]
+        dict set result bottom,$lower [list [expr {2 * $yc - $low - $gate_width}] [expr {2 * $yc - $low}]]
         incr index
     }
 
@@ -237,9 +238,10 @@ proc mos_row {type l finger parts buses lines x0 yc {slot 0}} {
                 rect metal1 [expr {$sx - 0.115}] [expr {$yc + $side * ($half - 0.2)}] [expr {$sx + 0.115}] [expr {$yc + $side * ($half + $offset + 0.3)}]
                 rect metal1 [expr {$sx - 0.115}] [expr {$yc + $side * ($half + $offset + 0.05)}] $first [expr {$yc + $side * ($half + $offset + 0.6)}]
             }
-        } elseif {[dict exists $result top,$gate]} {
+        } else {
             # gate bars to the gate lines
             foreach side {top bottom} sign {1 -1} {
+                if {![dict exists $result $side,$gate]} continue
                 lassign [dict get $result $side,$gate] y1 y2
                 set bar [expr {$yc + $sign * ($half + $offset + 0.3)}]
                 set far [expr {$sign > 0 ? $y2 : $y1}]
@@ -952,18 +954,16 @@ set finger [expr {double([dict get $aux w]) / [dict get $aux nf]}]
 set parts [pair_parts $nf_part [dict get $aux parts] GAP OUTN GAN OUTP VSS]
 set width [row_width [dict get $aux l] $parts]
 set yc [expr {$ring_y2 + 2.0 + [row_outer nfet $finger 2]}]
-set aux_row [mos_row nfet [dict get $aux l] $finger $parts {OUTP VSS OUTN} {GAP GAN} [expr {-$width / 2.0}] $yc]
+set aux_row [mos_row nfet [dict get $aux l] $finger $parts {OUTP VSS OUTN} {{GAP GAN}} [expr {-$width / 2.0}] $yc]
 row_to_spines $aux_row
 set x1 [expr {[dict get $aux_row x1] - 2.0}]
 set x2 [expr {[dict get $aux_row x2] + 2.0}]
 ring p $x1 [expr {[dict get $aux_row device_bottom] - 1.0}] $x2 [expr {[dict get $aux_row device_top] + 1.0}]
 line_to $aux_row bus,VSS $vss_x
 ring_tie 2 [expr {$x2 - 0.25}] [expr {[lindex [dict get $aux_row bus,VSS] 0] + 0.4}]
-foreach side {top bottom} {
-    line_to $aux_row $side,GAP $channel_gap_x [expr {$channel_width / 2.0}]
-    line_to $aux_row $side,GAN [expr {-$channel_gap_x}] [expr {$channel_width / 2.0}]
-}
-set gap_low [lindex [dict get $aux_row bottom,GAP] 0]
+line_to $aux_row top,GAP $channel_gap_x [expr {$channel_width / 2.0}]
+line_to $aux_row bottom,GAN [expr {-$channel_gap_x}] [expr {$channel_width / 2.0}]
+set gap_low [lindex [dict get $aux_row bottom,GAN] 0]
 set y [dict get $aux_row top]
 
 # GATE BIAS AND SENSE RESISTORS
@@ -1086,7 +1086,7 @@ set finger [expr {double([dict get $main w]) / [dict get $main nf]}]
 set parts [pair_parts $nf_part [dict get $main parts] GMP OUTN GMN OUTP TAIL]
 set width [row_width [dict get $main l] $parts]
 set yc [expr {$y + 3.0 + [row_outer pfet $finger 2]}]
-set main_row [mos_row pfet [dict get $main l] $finger $parts {OUTP TAIL OUTN} {GMP GMN} [expr {-$width / 2.0}] $yc]
+set main_row [mos_row pfet [dict get $main l] $finger $parts {OUTP TAIL OUTN} {{GMP GMN}} [expr {-$width / 2.0}] $yc]
 row_to_spines $main_row
 set spine_top [expr {max([lindex [dict get $main_row bus,OUTN] 1], [lindex [dict get $main_row bus,OUTP] 1])}]
 set x1 [expr {[dict get $main_row x1] - 2.0}]
@@ -1099,10 +1099,8 @@ lassign [dict get $main_row bus,TAIL] low high
 rect metal2 [expr {$x1 - 0.2}] $low [expr {$x2 + 0.2}] $high
 ring_tie 2 [expr {$x1 + 0.25}] [expr {($low + $high) / 2.0}]
 ring_tie 2 [expr {$x2 - 0.25}] [expr {($low + $high) / 2.0}]
-foreach side {top bottom} {
-    line_to $main_row $side,GMP $channel_gmp_x [expr {$channel_width / 2.0}]
-    line_to $main_row $side,GMN [expr {-$channel_gmp_x}] [expr {$channel_width / 2.0}]
-}
+line_to $main_row top,GMP $channel_gmp_x [expr {$channel_width / 2.0}]
+line_to $main_row bottom,GMN [expr {-$channel_gmp_x}] [expr {$channel_width / 2.0}]
 set main_tail [dict get $main_row bus,TAIL]
 set main_well_top [expr {$y2 + 0.4}]
 set y [dict get $main_row top]
