@@ -47,8 +47,8 @@ set trunk_width 3.0    ;# OUTP and OUTN trunks of the bank, metal2 and metal3
 set trunk_gap   2.0    ;# trunk to the switch rail of its row, with a substrate strip between
 set rail_offset 2.2    ;# switch rails clear of the unit heads, from the body end
 set rail_width  1.5    ;# switch rails, metal3
-set strap_width 3.0    ;# metal1 strap from a unit head to its trunk
-set strap_neck  1.6    ;# the strap where it passes under the rail of the other side
+set strap_width 1.5    ;# metal1 strap from a unit head to its trunk
+set strap_neck  0.5    ;# the strap where it passes under the rail of the other side
 set spine_clear 1.0    ;# trunks and rails in metal2 only this far either side of a spine of the other output
 set spine_width 4.0    ;# metal4 spines from the bank to the pairs
 set spine_pairs 3
@@ -784,8 +784,13 @@ set driver_x [expr {$gate_x(1) - 1.5 - ($n_right + 3.5)}]
 set vdd_x [expr {$driver_x + 1.0}]
 set middle_x [expr {$driver_x + $middle_offset}]
 set driver_vss_x [expr {$driver_x + $n_right + 2.0}]
-# gate channels just inside the outer spines, where the coupling capacitors sit above them
-set channel_gap_x [expr {[lindex [lindex $spines 0] 1] + $spine_width / 2.0 + 2.0 + $channel_width / 2.0}]
+# gate channels just inside the outer spines and under the outer coupling capacitors
+set w_main [dict get $couple_main w]
+set w_aux [dict get $couple_aux w]
+set x_main [expr {$cap_gap / 2.0 + $w_main / 2.0 + 0.93}]
+set x_aux [expr {$x_main + $w_main / 2.0 + 0.93 + $cap_gap + $w_aux / 2.0 + 0.93}]
+set channel_gap_x [expr {max([lindex [lindex $spines 0] 1] + $spine_width / 2.0 + 2.0 + $channel_width / 2.0,
+    $channel_width - $x_aux - $w_aux / 2.0)}]
 set channel_gmp_x [expr {$channel_gap_x + $channel_width + 0.6}]
 set driver_pitch 0.4
 foreach stage $stages {
@@ -1176,12 +1181,8 @@ set y [expr {$y2 + 0.4}]
 # to the outer (GMP) channel.
 set y [expr {$y + 4.0}]
 set cap_bottom $y
-set w_main [dict get $couple_main w]
-set w_aux [dict get $couple_aux w]
 set height [expr {max([dict get $couple_main l], [dict get $couple_aux l]) + 0.4}]
 set yc [expr {$cap_bottom + 5.0 + $height / 2.0}]
-set x_main [expr {$cap_gap / 2.0 + $w_main / 2.0 + 0.93}]
-set x_aux [expr {$x_main + $w_main / 2.0 + 0.93 + $cap_gap + $w_aux / 2.0 + 0.93}]
 foreach sign {-1 1} {
     foreach size [list $couple_aux $couple_main] xc [list $x_aux $x_main] {
         set x [expr {$sign * $xc}]
