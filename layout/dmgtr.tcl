@@ -147,8 +147,9 @@ proc part_width {l nf} {
     return [expr {$nf * [finger_pitch $l $nf] + 0.29}]
 }
 
-# Source or drain metal of the generator, only from the finger end that holds the stripe's bus. A
-# full-length metal1 stripe beside one of the other net doubles the coupling between the two nets.
+# Source or drain metal of the generator, only from the finger end that holds the stripe's bus, so
+# that the metal1 stripes of the two nets do not face each other. The rest of the stripe is li, a few
+# hundred ohms per stripe, so rows use it only on pair drains, never on a switch or a source.
 proc stripe_cover {result net yc half} {
     if {![dict exists $result bus,$net]} {return 100}
     lassign [dict get $result bus,$net] low high
@@ -172,7 +173,7 @@ proc stripe_cover {result net yc half} {
 # gate is its even net is a dummy. buses: metal2 over the fingers, top first. lines: gate lines above
 # and below the row, nearest first, a pair {upper lower} taking one net above and the other below.
 # slot: bus height, spread from the top to the bottom of the fingers; 0 fills the fingers.
-proc mos_row {type l finger parts buses lines x0 yc {slot 0}} {
+proc mos_row {type l finger parts buses lines x0 yc {slot 0} {short 0}} {
     global part_gap gate_width
     set offset [gate_offset $type]
     set half [expr {$finger / 2.0}]
@@ -206,7 +207,10 @@ proc mos_row {type l finger parts buses lines x0 yc {slot 0}} {
         set width [part_width $l $nf]
         set pitch [finger_pitch $l $nf]
         set xc [expr {$x + $width / 2.0}]
-        set cover [list [stripe_cover $result $even $yc $half] [stripe_cover $result $odd $yc $half]]
+        set cover {100 100}
+        if {$short} {
+            set cover [list [stripe_cover $result $even $yc $half] [stripe_cover $result $odd $yc $half]]
+        }
         device sky130_fd_pr__${type}_01v8 [list w $finger l $l nf $nf guard 0 min_allc 0 topc 1 botc 1 \
             viasrc [lindex $cover 1] viadrn [lindex $cover 0]] $xc $yc
 
@@ -959,7 +963,7 @@ set finger [expr {double([dict get $aux w]) / [dict get $aux nf]}]
 set parts [pair_parts $nf_part [dict get $aux parts] GAP OUTN GAN OUTP VSS]
 set width [row_width [dict get $aux l] $parts]
 set yc [expr {$ring_y2 + 2.0 + [row_outer nfet $finger 2]}]
-set aux_row [mos_row nfet [dict get $aux l] $finger $parts {OUTP VSS OUTN} {{GAP GAN}} [expr {-$width / 2.0}] $yc]
+set aux_row [mos_row nfet [dict get $aux l] $finger $parts {OUTP VSS OUTN} {{GAP GAN}} [expr {-$width / 2.0}] $yc 0 1]
 row_to_spines $aux_row
 set x1 [expr {[dict get $aux_row x1] - 2.0}]
 set x2 [expr {[dict get $aux_row x2] + 2.0}]
@@ -1091,7 +1095,7 @@ set finger [expr {double([dict get $main w]) / [dict get $main nf]}]
 set parts [pair_parts $nf_part [dict get $main parts] GMP OUTN GMN OUTP TAIL]
 set width [row_width [dict get $main l] $parts]
 set yc [expr {$y + 3.0 + [row_outer pfet $finger 2]}]
-set main_row [mos_row pfet [dict get $main l] $finger $parts {OUTP TAIL OUTN} {{GMP GMN}} [expr {-$width / 2.0}] $yc]
+set main_row [mos_row pfet [dict get $main l] $finger $parts {OUTP TAIL OUTN} {{GMP GMN}} [expr {-$width / 2.0}] $yc 0 1]
 row_to_spines $main_row
 set spine_top [expr {max([lindex [dict get $main_row bus,OUTN] 1], [lindex [dict get $main_row bus,OUTP] 1])}]
 set x1 [expr {[dict get $main_row x1] - 2.0}]
