@@ -957,21 +957,41 @@ proc row_to_spines {row} {
     }
 }
 
+# PAIR ROWS
+# ABBA parts with the drains on the spines, the P gate line above the row to the left channel and
+# the N gate line below it to the right one; the ring is a substrate ring for NMOS and an n-well with
+# its tap ring for PMOS
+proc pair_row {type device gates rail channel bottom} {
+    global channel_width
+    lassign $gates p_gate n_gate
+    set finger [expr {double([dict get $device w]) / [dict get $device nf]}]
+    set parts [pair_parts [part_fingers $device] [dict get $device parts] $p_gate OUTN $n_gate OUTP $rail]
+    set width [row_width [dict get $device l] $parts]
+    set yc [expr {$bottom + [row_outer $type $finger 2]}]
+    set row [mos_row $type [dict get $device l] $finger $parts [list OUTP $rail OUTN] [list $gates] \
+        [expr {-$width / 2.0}] $yc 0 1]
+    row_to_spines $row
+    set x1 [expr {[dict get $row x1] - 2.0}]
+    set x2 [expr {[dict get $row x2] + 2.0}]
+    set y1 [expr {[dict get $row device_bottom] - 1.0}]
+    set y2 [expr {[dict get $row device_top] + 1.0}]
+    if {$type eq "nfet"} {
+        ring p $x1 $y1 $x2 $y2
+    } else {
+        ring n $x1 $y1 $x2 $y2
+        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    }
+    line_to $row top,$p_gate $channel [expr {$channel_width / 2.0}]
+    line_to $row bottom,$n_gate [expr {-$channel}] [expr {$channel_width / 2.0}]
+    dict set row ring [list $x1 $y1 $x2 $y2]
+    return $row
+}
+
 # AUXILIARY PAIR
-set nf_part [part_fingers $aux]
-set finger [expr {double([dict get $aux w]) / [dict get $aux nf]}]
-set parts [pair_parts $nf_part [dict get $aux parts] GAP OUTN GAN OUTP VSS]
-set width [row_width [dict get $aux l] $parts]
-set yc [expr {$ring_y2 + 2.0 + [row_outer nfet $finger 2]}]
-set aux_row [mos_row nfet [dict get $aux l] $finger $parts {OUTP VSS OUTN} {{GAP GAN}} [expr {-$width / 2.0}] $yc 0 1]
-row_to_spines $aux_row
-set x1 [expr {[dict get $aux_row x1] - 2.0}]
-set x2 [expr {[dict get $aux_row x2] + 2.0}]
-ring p $x1 [expr {[dict get $aux_row device_bottom] - 1.0}] $x2 [expr {[dict get $aux_row device_top] + 1.0}]
+set aux_row [pair_row nfet $aux {GAP GAN} VSS $channel_gap_x [expr {$ring_y2 + 2.0}]]
+lassign [dict get $aux_row ring] x1 y1 x2 y2
 line_to $aux_row bus,VSS $vss_x
 ring_tie 2 [expr {$x2 - 0.25}] [expr {[lindex [dict get $aux_row bus,VSS] 0] + 0.4}]
-line_to $aux_row top,GAP $channel_gap_x [expr {$channel_width / 2.0}]
-line_to $aux_row bottom,GAN [expr {-$channel_gap_x}] [expr {$channel_width / 2.0}]
 set gap_low [lindex [dict get $aux_row bottom,GAN] 0]
 set y [dict get $aux_row top]
 
@@ -1090,26 +1110,13 @@ set gmp_low [lindex $bias_track(GMP) 0]
 set y [expr {$ring_top + 0.6 + 4 * 1.2}]
 
 # MAIN PAIR, in its own n-well on TAIL
-set nf_part [part_fingers $main]
-set finger [expr {double([dict get $main w]) / [dict get $main nf]}]
-set parts [pair_parts $nf_part [dict get $main parts] GMP OUTN GMN OUTP TAIL]
-set width [row_width [dict get $main l] $parts]
-set yc [expr {$y + 3.0 + [row_outer pfet $finger 2]}]
-set main_row [mos_row pfet [dict get $main l] $finger $parts {OUTP TAIL OUTN} {{GMP GMN}} [expr {-$width / 2.0}] $yc 0 1]
-row_to_spines $main_row
+set main_row [pair_row pfet $main {GMP GMN} TAIL $channel_gmp_x [expr {$y + 3.0}]]
 set spine_top [expr {max([lindex [dict get $main_row bus,OUTN] 1], [lindex [dict get $main_row bus,OUTP] 1])}]
-set x1 [expr {[dict get $main_row x1] - 2.0}]
-set x2 [expr {[dict get $main_row x2] + 2.0}]
-set y1 [expr {[dict get $main_row device_bottom] - 1.0}]
-set y2 [expr {[dict get $main_row device_top] + 1.0}]
-ring n $x1 $y1 $x2 $y2
-rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+lassign [dict get $main_row ring] x1 y1 x2 y2
 lassign [dict get $main_row bus,TAIL] low high
 rect metal2 [expr {$x1 - 0.2}] $low [expr {$x2 + 0.2}] $high
 ring_tie 2 [expr {$x1 + 0.25}] [expr {($low + $high) / 2.0}]
 ring_tie 2 [expr {$x2 - 0.25}] [expr {($low + $high) / 2.0}]
-line_to $main_row top,GMP $channel_gmp_x [expr {$channel_width / 2.0}]
-line_to $main_row bottom,GMN [expr {-$channel_gmp_x}] [expr {$channel_width / 2.0}]
 set main_tail [dict get $main_row bus,TAIL]
 set main_well_top [expr {$y2 + 0.4}]
 set y [dict get $main_row top]
