@@ -211,6 +211,7 @@ proc mos_row {type l finger parts buses lines x0 yc {slot 0} {short 0}} {
         if {$short} {
             set cover [list [stripe_cover $result $even $yc $half] [stripe_cover $result $odd $yc $half]]
         }
+        # the generator's even stripes are drains
         device sky130_fd_pr__${type}_01v8 [list w $finger l $l nf $nf guard 0 min_allc 0 topc 1 botc 1 \
             viasrc [lindex $cover 1] viadrn [lindex $cover 0]] $xc $yc
 
@@ -788,7 +789,7 @@ set driver_x [expr {$gate_x(1) - 1.5 - ($n_right + 3.5)}]
 set vdd_x [expr {$driver_x + 1.0}]
 set middle_x [expr {$driver_x + $middle_offset}]
 set driver_vss_x [expr {$driver_x + $n_right + 2.0}]
-# gate channels just inside the outer spines and under the outer coupling capacitors
+# gate channels inside the outer spines, under the outer coupling capacitors
 set w_main [dict get $couple_main w]
 set w_aux [dict get $couple_aux w]
 set x_main [expr {$cap_gap / 2.0 + $w_main / 2.0 + 0.93}]
@@ -958,9 +959,8 @@ proc row_to_spines {row} {
 }
 
 # PAIR ROWS
-# ABBA parts with the drains on the spines, the P gate line above the row to the left channel and
-# the N gate line below it to the right one; the ring is a substrate ring for NMOS and an n-well with
-# its tap ring for PMOS
+# The P gate line runs above the row, beside the OUTP bus that is in phase with it, and the N gate
+# line below beside OUTN, so neither gate line lies along the output it drives.
 proc pair_row {type device gates rail channel bottom} {
     global channel_width
     lassign $gates p_gate n_gate
