@@ -47,8 +47,8 @@ set trunk_width 3.0    ;# OUTP and OUTN trunks of the bank, metal2 and metal3
 set trunk_gap   2.0    ;# trunk to the switch rail of its row, with a substrate strip between
 set rail_offset 2.2    ;# switch rails clear of the unit heads, from the body end
 set rail_width  1.5    ;# switch rails, metal3
-set strap_width 3.0    ;# metal1 strap from a unit head to its trunk
-set strap_neck  1.6    ;# the strap where it passes under the rail of the other side
+set strap_width 1.5    ;# metal1 strap from a unit head to its trunk
+set strap_neck  0.5    ;# the strap where it passes under the rail of the other side
 set spine_clear 1.0    ;# trunks and rails in metal2 only this far either side of a spine of the other output
 set spine_width 4.0    ;# metal4 spines from the bank to the pairs
 set spine_pairs 3
@@ -147,12 +147,33 @@ proc part_width {l nf} {
     return [expr {$nf * [finger_pitch $l $nf] + 0.29}]
 }
 
+# Source or drain metal of the generator, only from the finger end that holds the stripe's bus, so
+# that the metal1 stripes of the two nets do not face each other. The rest of the stripe is li, a few
+# hundred ohms per stripe, so rows use it only on pair drains, never on a switch or a source.
+proc stripe_cover {result net yc half} {
+    if {![dict exists $result bus,$net]} {return 100}
+    lassign [dict get $result bus,$net] low high
+    set contact [expr {2 * $half - 0.12}]
+    if {$low > $yc} {
+        set reach [expr {$yc + $half - 0.06 - $low + 0.1}]
+        set sign -
+    } elseif {$high < $yc} {
+        set reach [expr {$high - $yc + $half - 0.06 + 0.1}]
+        set sign +
+    } else {
+        return 100
+    }
+    set percent [expr {int(ceil(100.0 * $reach / $contact))}]
+    if {$percent >= 100} {return 100}
+    return $sign$percent
+}
+
 # ROW OF TRANSISTOR PARTS
 # parts: {nf gate even odd}, even and odd being the nets of the even and odd stripes. A part whose
 # gate is its even net is a dummy. buses: metal2 over the fingers, top first. lines: gate lines above
-# and below the row, nearest first. slot: bus height, spread from the top to the bottom of the
-# fingers; 0 fills the fingers.
-proc mos_row {type l finger parts buses lines x0 yc {slot 0}} {
+# and below the row, nearest first, a pair {upper lower} taking one net above and the other below.
+# slot: bus height, spread from the top to the bottom of the fingers; 0 fills the fingers.
+proc mos_row {type l finger parts buses lines x0 yc {slot 0} {short 0}} {
     global part_gap gate_width
     set offset [gate_offset $type]
     set half [expr {$finger / 2.0}]
@@ -172,10 +193,11 @@ proc mos_row {type l finger parts buses lines x0 yc {slot 0}} {
         incr index
     }
     set index 0
-    foreach net $lines {
+    foreach line $lines {
+        lassign [concat $line $line] upper lower
         set low [expr {$yc + $half + $offset + 0.9 + $index * ($gate_width + 0.5)}]
-        dict set result top,$net [list $low [expr {$low + $gate_width}]]
-        dict set result bottom,$net [list [expr {2 * $yc - $low - $gate_width}] [expr {2 * $yc - $low}]]
+        dict set result top,$upper [list $low [expr {$low + $gate_width}]]
+        dict set result bottom,$lower [list [expr {2 * $yc - $low - $gate_width}] [expr {2 * $yc - $low}]]
         incr index
     }
 
@@ -185,7 +207,13 @@ proc mos_row {type l finger parts buses lines x0 yc {slot 0}} {
         set width [part_width $l $nf]
         set pitch [finger_pitch $l $nf]
         set xc [expr {$x + $width / 2.0}]
-        device sky130_fd_pr__${type}_01v8 [list w $finger l $l nf $nf guard 0 min_allc 0 topc 1 botc 1] $xc $yc
+        set cover {100 100}
+        if {$short} {
+            set cover [list [stripe_cover $result $even $yc $half] [stripe_cover $result $odd $yc $half]]
+        }
+        # the generator's even stripes are drains
+        device sky130_fd_pr__${type}_01v8 [list w $finger l $l nf $nf guard 0 min_allc 0 topc 1 botc 1 \
+            viasrc [lindex $cover 1] viadrn [lindex $cover 0]] $xc $yc
 
         # gate bars on both ends; min_allc 0 puts a contact on every finger end, and the heads sit
         # closer than the poly and li spacing, so the bars must merge them
@@ -215,9 +243,10 @@ proc mos_row {type l finger parts buses lines x0 yc {slot 0}} {
                 rect metal1 [expr {$sx - 0.115}] [expr {$yc + $side * ($half - 0.2)}] [expr {$sx + 0.115}] [expr {$yc + $side * ($half + $offset + 0.3)}]
                 rect metal1 [expr {$sx - 0.115}] [expr {$yc + $side * ($half + $offset + 0.05)}] $first [expr {$yc + $side * ($half + $offset + 0.6)}]
             }
-        } elseif {[dict exists $result top,$gate]} {
+        } else {
             # gate bars to the gate lines
             foreach side {top bottom} sign {1 -1} {
+                if {![dict exists $result $side,$gate]} continue
                 lassign [dict get $result $side,$gate] y1 y2
                 set bar [expr {$yc + $sign * ($half + $offset + 0.3)}]
                 set far [expr {$sign > 0 ? $y2 : $y1}]
@@ -760,8 +789,14 @@ set driver_x [expr {$gate_x(1) - 1.5 - ($n_right + 3.5)}]
 set vdd_x [expr {$driver_x + 1.0}]
 set middle_x [expr {$driver_x + $middle_offset}]
 set driver_vss_x [expr {$driver_x + $n_right + 2.0}]
-set channel_gmp_x [expr {$driver_x + $vdd_width / 2.0 + 3.0}]
-set channel_gap_x [expr {$channel_gmp_x + $channel_width + 0.6}]
+# gate channels inside the outer spines, under the outer coupling capacitors
+set w_main [dict get $couple_main w]
+set w_aux [dict get $couple_aux w]
+set x_main [expr {$cap_gap / 2.0 + $w_main / 2.0 + 0.93}]
+set x_aux [expr {$x_main + $w_main / 2.0 + 0.93 + $cap_gap + $w_aux / 2.0 + 0.93}]
+set channel_gap_x [expr {max([lindex [lindex $spines 0] 1] + $spine_width / 2.0 + 2.0 + $channel_width / 2.0,
+    $channel_width - $x_aux - $w_aux / 2.0)}]
+set channel_gmp_x [expr {$channel_gap_x + $channel_width + 0.6}]
 set driver_pitch 0.4
 foreach stage $stages {
     set driver_pitch [expr {$driver_pitch + [dict get $stage finger] + 1.81 + 0.4}]
@@ -923,24 +958,41 @@ proc row_to_spines {row} {
     }
 }
 
+# PAIR ROWS
+# The P gate line runs above the row, beside the OUTP bus that is in phase with it, and the N gate
+# line below beside OUTN, so neither gate line lies along the output it drives.
+proc pair_row {type device gates rail channel bottom} {
+    global channel_width
+    lassign $gates p_gate n_gate
+    set finger [expr {double([dict get $device w]) / [dict get $device nf]}]
+    set parts [pair_parts [part_fingers $device] [dict get $device parts] $p_gate OUTN $n_gate OUTP $rail]
+    set width [row_width [dict get $device l] $parts]
+    set yc [expr {$bottom + [row_outer $type $finger 2]}]
+    set row [mos_row $type [dict get $device l] $finger $parts [list OUTP $rail OUTN] [list $gates] \
+        [expr {-$width / 2.0}] $yc 0 1]
+    row_to_spines $row
+    set x1 [expr {[dict get $row x1] - 2.0}]
+    set x2 [expr {[dict get $row x2] + 2.0}]
+    set y1 [expr {[dict get $row device_bottom] - 1.0}]
+    set y2 [expr {[dict get $row device_top] + 1.0}]
+    if {$type eq "nfet"} {
+        ring p $x1 $y1 $x2 $y2
+    } else {
+        ring n $x1 $y1 $x2 $y2
+        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    }
+    line_to $row top,$p_gate $channel [expr {$channel_width / 2.0}]
+    line_to $row bottom,$n_gate [expr {-$channel}] [expr {$channel_width / 2.0}]
+    dict set row ring [list $x1 $y1 $x2 $y2]
+    return $row
+}
+
 # AUXILIARY PAIR
-set nf_part [part_fingers $aux]
-set finger [expr {double([dict get $aux w]) / [dict get $aux nf]}]
-set parts [pair_parts $nf_part [dict get $aux parts] GAP OUTN GAN OUTP VSS]
-set width [row_width [dict get $aux l] $parts]
-set yc [expr {$ring_y2 + 2.0 + [row_outer nfet $finger 2]}]
-set aux_row [mos_row nfet [dict get $aux l] $finger $parts {OUTP VSS OUTN} {GAP GAN} [expr {-$width / 2.0}] $yc]
-row_to_spines $aux_row
-set x1 [expr {[dict get $aux_row x1] - 2.0}]
-set x2 [expr {[dict get $aux_row x2] + 2.0}]
-ring p $x1 [expr {[dict get $aux_row device_bottom] - 1.0}] $x2 [expr {[dict get $aux_row device_top] + 1.0}]
+set aux_row [pair_row nfet $aux {GAP GAN} VSS $channel_gap_x [expr {$ring_y2 + 2.0}]]
+lassign [dict get $aux_row ring] x1 y1 x2 y2
 line_to $aux_row bus,VSS $vss_x
 ring_tie 2 [expr {$x2 - 0.25}] [expr {[lindex [dict get $aux_row bus,VSS] 0] + 0.4}]
-foreach side {top bottom} {
-    line_to $aux_row $side,GAP $channel_gap_x [expr {$channel_width / 2.0}]
-    line_to $aux_row $side,GAN [expr {-$channel_gap_x}] [expr {$channel_width / 2.0}]
-}
-set gap_low [lindex [dict get $aux_row bottom,GAP] 0]
+set gap_low [lindex [dict get $aux_row bottom,GAN] 0]
 set y [dict get $aux_row top]
 
 # GATE BIAS AND SENSE RESISTORS
@@ -1058,28 +1110,13 @@ set gmp_low [lindex $bias_track(GMP) 0]
 set y [expr {$ring_top + 0.6 + 4 * 1.2}]
 
 # MAIN PAIR, in its own n-well on TAIL
-set nf_part [part_fingers $main]
-set finger [expr {double([dict get $main w]) / [dict get $main nf]}]
-set parts [pair_parts $nf_part [dict get $main parts] GMP OUTN GMN OUTP TAIL]
-set width [row_width [dict get $main l] $parts]
-set yc [expr {$y + 3.0 + [row_outer pfet $finger 2]}]
-set main_row [mos_row pfet [dict get $main l] $finger $parts {OUTP TAIL OUTN} {GMP GMN} [expr {-$width / 2.0}] $yc]
-row_to_spines $main_row
+set main_row [pair_row pfet $main {GMP GMN} TAIL $channel_gmp_x [expr {$y + 3.0}]]
 set spine_top [expr {max([lindex [dict get $main_row bus,OUTN] 1], [lindex [dict get $main_row bus,OUTP] 1])}]
-set x1 [expr {[dict get $main_row x1] - 2.0}]
-set x2 [expr {[dict get $main_row x2] + 2.0}]
-set y1 [expr {[dict get $main_row device_bottom] - 1.0}]
-set y2 [expr {[dict get $main_row device_top] + 1.0}]
-ring n $x1 $y1 $x2 $y2
-rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+lassign [dict get $main_row ring] x1 y1 x2 y2
 lassign [dict get $main_row bus,TAIL] low high
 rect metal2 [expr {$x1 - 0.2}] $low [expr {$x2 + 0.2}] $high
 ring_tie 2 [expr {$x1 + 0.25}] [expr {($low + $high) / 2.0}]
 ring_tie 2 [expr {$x2 - 0.25}] [expr {($low + $high) / 2.0}]
-foreach side {top bottom} {
-    line_to $main_row $side,GMP $channel_gmp_x [expr {$channel_width / 2.0}]
-    line_to $main_row $side,GMN [expr {-$channel_gmp_x}] [expr {$channel_width / 2.0}]
-}
 set main_tail [dict get $main_row bus,TAIL]
 set main_well_top [expr {$y2 + 0.4}]
 set y [dict get $main_row top]
@@ -1155,34 +1192,27 @@ set y [expr {$y2 + 0.4}]
 # to the outer (GMP) channel.
 set y [expr {$y + 4.0}]
 set cap_bottom $y
-set w_main [dict get $couple_main w]
-set w_aux [dict get $couple_aux w]
 set height [expr {max([dict get $couple_main l], [dict get $couple_aux l]) + 0.4}]
 set yc [expr {$cap_bottom + 5.0 + $height / 2.0}]
-set x_main [expr {$cap_gap / 2.0 + $w_main / 2.0 + 0.93}]
-set x_aux [expr {$x_main + $w_main / 2.0 + 0.93 + $cap_gap + $w_aux / 2.0 + 0.93}]
 foreach sign {-1 1} {
     foreach size [list $couple_aux $couple_main] xc [list $x_aux $x_main] {
         set x [expr {$sign * $xc}]
         device sky130_fd_pr__cap_mim_m3_1 [list w [dict get $size w] l [dict get $size l]] $x $yc
         lappend plates($sign) [list [expr {$x - [dict get $size w] / 2.0 - 0.535}] [expr {$x + [dict get $size w] / 2.0 - 0.925}]]
     }
-    # outer plate to the GAP channel
-    set channel_x [expr {-$sign * $channel_gap_x}]
-    set edge [expr {$sign * ($x_aux + $w_aux / 2.0 + 0.93)}]
-    rect metal3 [expr {$channel_x + $sign * $channel_width / 2.0}] [expr {$yc - 2.0}] $edge [expr {$yc + 2.0}]
-    set channel_top([expr {$sign < 0 ? "GAP" : "GAN"}]) [expr {$yc + 2.0}]
+    # the GAP channel runs on up into the outer bottom plate
+    set channel_top([expr {$sign < 0 ? "GAP" : "GAN"}]) [expr {$yc - [dict get $couple_aux l] / 2.0 + 2.0}]
     # inner plate down, under the outer one in metal2, to the GMP channel
     set tab [expr {$sign * ($x_main - $w_main / 4.0)}]
     set low [expr {$cap_bottom + 0.2}]
     set plate_low [expr {$yc - [dict get $couple_main l] / 2.0}]
     rect metal3 [expr {$tab - 1.0}] $low [expr {$tab + 1.0}] $plate_low
-    stack 2 3 [expr {$tab - 0.8}] [expr {$low + 0.2}] [expr {$tab + 0.8}] [expr {$low + 3.8}]
+    stack 2 3 [expr {$tab - 0.8}] [expr {$low + 0.2}] [expr {$tab + 0.8}] [expr {$low + 1.8}]
     set channel_x [expr {-$sign * $channel_gmp_x}]
-    rect metal2 $channel_x $low $tab [expr {$low + 4.0}]
+    rect metal2 $channel_x $low $tab [expr {$low + 2.0}]
     set half [expr {$channel_width / 2.0 - 0.2}]
-    stack 2 3 [expr {$channel_x - $half}] [expr {$low + 0.2}] [expr {$channel_x + $half}] [expr {$low + 3.8}]
-    set channel_top([expr {$sign < 0 ? "GMP" : "GMN"}]) [expr {$low + 4.0}]
+    stack 2 3 [expr {$channel_x - $half}] [expr {$low + 0.2}] [expr {$channel_x + $half}] [expr {$low + 1.8}]
+    set channel_top([expr {$sign < 0 ? "GMP" : "GMN"}]) [expr {$low + 2.0}]
     # input plates joined over the top, clear of the bottom plate contact strip that the generator
     # draws in metal4 along the right edge of each capacitor
     lassign [lsort -real [concat {*}$plates($sign)]] a b c d
