@@ -21,18 +21,19 @@ BENCHES = ["ac", "noise", "dmgtr", "twotone"]
 
 # Figures each bench prints, and the budget each one is held to in the table
 FIGURES = {
-    "ac": ["gain_db", "s11_db", "cmrr_db", "cmrr_off_db"],
+    "ac": ["gain_db", "flat_db", "balun_gain_db", "s11_db", "cmrr_db", "cmrr_off_db"],
     "noise": ["nf_db"],
     "dmgtr": ["improvement_db"],
     "twotone": ["iip3_dbm", "gain_db"],
 }
 BUDGETS = {
-    "ac.gain_db": ("min", 16.5),
+    "ac.gain_db": ("min", 16.8),
+    "ac.flat_db": ("max", 2.0),
     "ac.s11_db": ("max", -9.0),
     "noise.nf_db": ("max", 5.5),
     "dmgtr.improvement_db": ("min", 5.0),
     "twotone.iip3_dbm": ("min", -10.0),
-    "twotone.gain_db": ("min", 16.5),
+    "twotone.gain_db": ("min", 16.8),
 }
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
@@ -134,12 +135,12 @@ def main(argv=None):
     parser.add_argument("--record", default=str(ROOT / "runs" / "crossings"))
     arguments = parser.parse_args(argv)
     benches = arguments.benches.split(",")
-    config = write_config(benches)
+    grid_path = write_config(benches)
     if arguments.config_only:
-        print(config)
+        print(grid_path)
         return 0
     out = pathlib.Path(arguments.out)
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", ",".join(grid()),
+    command = ["signoff", "sim", str(grid_path.relative_to(ROOT)), *benches, "--corner", ",".join(grid()),
                "-j", str(arguments.jobs), "--out", str(out)]
     print(" ".join(command))
     result = subprocess.run(command, cwd=ROOT)

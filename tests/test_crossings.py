@@ -33,8 +33,10 @@ def test_figures_garbled_number_fails(tmp_path):
 def test_judge_both_sides():
     assert crossings.judge("noise.nf_db", 5.4) == ""
     assert crossings.judge("noise.nf_db", 5.6) == "MISS"
-    assert crossings.judge("ac.gain_db", 16.4) == "MISS"
-    assert crossings.judge("ac.gain_db", 16.6) == ""
+    assert crossings.judge("ac.gain_db", 16.7) == "MISS"
+    assert crossings.judge("ac.gain_db", 16.9) == ""
+    assert crossings.judge("ac.flat_db", 2.1) == "MISS"
+    assert crossings.judge("ac.flat_db", 1.9) == ""
     assert crossings.judge("ac.cmrr_db", -40.0) == ""
 
 
