@@ -178,252 +178,259 @@ corners (build/crossings/grid.toml, cells and benches as in signoff/codgm3.toml)
 ``signoff sim`` and tabulates every printed figure under runs/crossings, failed runs included. A point is
 named by process, supply (lv 1.62 V, hv 1.98 V), temperature and passives.
 
-The table is the run recorded in runs/crossings (commit e32d978, every block schematic with its
-estimated wire loads, 7 jobs). A figure marked "miss" is outside the revision's budget (gain 16.5 dB,
-NF 5.5 dB, improvement 5 dB, IIP3 -10 dBm, S11 -9 dB). No figure misses a row of the specification.
+The table is the run recorded in runs/crossings (commit 354cbb1, the DMGTR core the merged C-only
+extraction of the drawn cell, every other block schematic, 7 jobs, about an hour). A figure marked
+"miss" is outside the budget of the revision after the drawn core (gain and tone gain 16.8 dB, flatness
+2 dB, NF 5.5 dB, improvement 5 dB, IIP3 -10 dBm, S11 -9 dB). No figure misses a row of the specification.
+CMRR is in runs/crossings.
 
-.. list-table:: Whole chain over the grid (make crossings, schematic)
+.. list-table:: Whole chain over the grid (make crossings, DMGTR core extracted)
    :header-rows: 1
-   :widths: 22 9 9 9 9 9 11 9 9
+   :widths: 20 8 8 8 8 8 8 8 8
 
    * - Point
      - gain (dB)
+     - flatness (dB)
+     - balun at 670 MHz (dB)
      - S11 (dB)
-     - CMRR on (dB)
-     - CMRR off (dB)
      - NF (dB)
      - improvement (dB)
      - IIP3 (dBm)
      - tone gain (dB)
    * - tt_lv_cold_rlow
-     - 17.52
-     - -14.60
-     - 10.58
-     - 14.65
-     - 4.30
-     - 6.72
-     - -5.01
-     - 17.27
+     - 16.81
+     - 1.54
+     - 16.34
+     - -14.08
+     - 4.35
+     - 5.95
+     - -5.14
+     - 16.55 (miss)
    * - tt_lv_cold_rhigh
-     - 17.89
-     - -14.11
-     - 9.53
-     - 15.65
-     - 4.21
-     - 4.84 (miss)
-     - -9.24
-     - 17.47
-   * - tt_lv_hot_rlow
-     - 17.77
-     - -14.82
-     - 9.60
-     - 12.98
-     - 5.66 (miss)
-     - 19.04
-     - -1.08
-     - 17.67
-   * - tt_lv_hot_rhigh
-     - 18.20
-     - -13.60
-     - 9.07
-     - 14.50
-     - 5.60 (miss)
-     - 11.61
-     - -3.65
-     - 18.08
-   * - tt_hv_cold_rlow
-     - 19.62
-     - -13.60
-     - 11.15
-     - 15.74
-     - 3.98
-     - 16.38
-     - -2.65
-     - 19.47
-   * - tt_hv_cold_rhigh
-     - 20.37
-     - -14.51
-     - 9.83
-     - 16.33
-     - 3.82
-     - 8.55
-     - -8.03
-     - 20.11
-   * - tt_hv_hot_rlow
-     - 19.29
-     - -14.32
-     - 10.39
-     - 14.47
-     - 5.38
-     - 9.46
-     - 1.01
-     - 19.22
-   * - tt_hv_hot_rhigh
-     - 19.93
-     - -14.19
-     - 9.37
-     - 15.25
-     - 5.25
-     - 7.44
-     - -2.32
-     - 19.85
-   * - ss_lv_cold_rlow
-     - 17.36
-     - -14.60
-     - 10.82
-     - 14.19
-     - 4.37
-     - 6.16
-     - -5.56
-     - 17.07
-   * - ss_lv_cold_rhigh
-     - 17.88
-     - -13.82
-     - 9.45
-     - 15.62
-     - 4.26
-     - 5.11
-     - -9.25
-     - 17.47
-   * - ss_lv_hot_rlow
-     - 17.61
-     - -14.76
-     - 9.65
-     - 12.32
-     - 5.76 (miss)
-     - 10.51
-     - -3.82
-     - 17.44
-   * - ss_lv_hot_rhigh
-     - 18.25
-     - -13.40
-     - 9.01
-     - 14.46
-     - 5.67 (miss)
-     - 10.16
-     - -4.43
-     - 18.12
-   * - ss_hv_cold_rlow
-     - 19.49
-     - -13.65
-     - 11.79
-     - 15.88
-     - 4.03
-     - 12.76
-     - -2.87
-     - 19.32
-   * - ss_hv_cold_rhigh
-     - 20.38
-     - -14.24
-     - 9.84
-     - 16.55
-     - 3.86
-     - 9.52
-     - -7.89
-     - 20.13
-   * - ss_hv_hot_rlow
-     - 19.19
-     - -14.28
-     - 10.99
-     - 14.58
-     - 5.47
-     - 12.41
-     - 0.51
-     - 19.11
-   * - ss_hv_hot_rhigh
-     - 20.01
-     - -13.97
-     - 9.41
-     - 15.48
-     - 5.33
-     - 6.30
-     - -1.98
-     - 19.94
-   * - ff_lv_cold_rlow
-     - 17.33
-     - -14.34
-     - 10.74
-     - 14.81
-     - 4.28
-     - 5.96
-     - -5.03
-     - 17.08
-   * - ff_lv_cold_rhigh
-     - 17.82
-     - -14.21
-     - 9.26
-     - 15.55
+     - 17.23
+     - 2.38 (miss)
+     - 16.37
+     - -13.46
      - 4.15
-     - 4.55 (miss)
-     - -9.27
+     - 5.91
+     - -9.21
+     - 16.89
+   * - tt_lv_hot_rlow
+     - 17.10
+     - 1.60
+     - 16.72
+     - -14.18
+     - 5.71 (miss)
+     - 10.00
+     - -1.26
+     - 17.00
+   * - tt_lv_hot_rhigh
+     - 17.63
+     - 2.48 (miss)
+     - 16.75
+     - -12.98
+     - 5.49
+     - 10.25
+     - -2.22
+     - 17.60
+   * - tt_hv_cold_rlow
+     - 18.95
+     - 1.44
      - 17.42
-   * - ff_lv_hot_rlow
-     - 17.25
-     - -14.58
-     - 9.80
-     - 13.27
-     - 5.75 (miss)
-     - 11.61
-     - -0.54
-     - 17.15
-   * - ff_lv_hot_rhigh
-     - 17.79
-     - -13.49
-     - 8.78
-     - 14.41
-     - 5.65 (miss)
-     - 11.54
-     - -2.98
-     - 17.69
-   * - ff_hv_cold_rlow
-     - 19.50
-     - -13.27
-     - 11.13
-     - 15.55
-     - 3.95
-     - 11.57
-     - -2.93
-     - 19.34
-   * - ff_hv_cold_rhigh
-     - 20.38
-     - -14.48
-     - 9.50
-     - 16.07
-     - 3.74
-     - 8.05
-     - -8.19
-     - 20.12
-   * - ff_hv_hot_rlow
-     - 18.78
-     - -14.14
-     - 10.33
-     - 14.29
-     - 5.43
-     - 16.86
-     - 0.18
-     - 18.70
-   * - ff_hv_hot_rhigh
-     - 19.55
-     - -14.05
-     - 9.00
-     - 14.98
-     - 5.26
-     - 8.17
-     - -2.31
+     - -13.20
+     - 4.04
+     - 10.66
+     - -2.90
+     - 18.80
+   * - tt_hv_cold_rhigh
+     - 19.76
+     - 2.23 (miss)
+     - 17.65
+     - -13.79
+     - 3.83
+     - 9.53
+     - -7.94
+     - 19.59
+   * - tt_hv_hot_rlow
+     - 18.65
+     - 1.52
+     - 17.49
+     - -13.82
+     - 5.45
+     - 12.18
+     - 0.48
+     - 18.58
+   * - tt_hv_hot_rhigh
+     - 19.40
+     - 2.36 (miss)
+     - 17.65
+     - -13.48
+     - 5.22
+     - 6.71
+     - -0.72
+     - 19.44
+   * - ss_lv_cold_rlow
+     - 16.76 (miss)
+     - 1.58
+     - 16.27
+     - -14.06
+     - 4.38
+     - 6.86
+     - -5.20
+     - 16.51 (miss)
+   * - ss_lv_cold_rhigh
+     - 17.11
+     - 2.45 (miss)
+     - 16.32
+     - -13.20
+     - 4.20
+     - 6.11
+     - -9.04
+     - 16.76 (miss)
+   * - ss_lv_hot_rlow
+     - 17.05
+     - 1.64
+     - 16.68
+     - -14.12
+     - 5.77 (miss)
+     - 12.92
+     - -3.13
+     - 16.92
+   * - ss_lv_hot_rhigh
+     - 17.55
+     - 2.55 (miss)
+     - 16.74
+     - -12.81
+     - 5.57 (miss)
+     - 10.68
+     - -3.06
+     - 17.50
+   * - ss_hv_cold_rlow
+     - 18.93
+     - 1.47
+     - 17.35
+     - -13.23
+     - 4.07
+     - 12.67
+     - -2.35
+     - 18.80
+   * - ss_hv_cold_rhigh
+     - 19.65
+     - 2.30 (miss)
+     - 17.60
+     - -13.54
+     - 3.87
+     - 9.81
+     - -7.62
      - 19.48
+   * - ss_hv_hot_rlow
+     - 18.67
+     - 1.56
+     - 17.44
+     - -13.77
+     - 5.51 (miss)
+     - 9.06
+     - 1.46
+     - 18.61
+   * - ss_hv_hot_rhigh
+     - 19.35
+     - 2.43 (miss)
+     - 17.64
+     - -13.29
+     - 5.30
+     - 6.80
+     - -0.35
+     - 19.38
+   * - ff_lv_cold_rlow
+     - 16.62 (miss)
+     - 1.48
+     - 16.35
+     - -13.85
+     - 4.35
+     - 5.29
+     - -5.20
+     - 16.35 (miss)
+   * - ff_lv_cold_rhigh
+     - 17.16
+     - 2.27 (miss)
+     - 16.39
+     - -13.55
+     - 4.12
+     - 5.73
+     - -9.22
+     - 16.82
+   * - ff_lv_hot_rlow
+     - 16.54 (miss)
+     - 1.55
+     - 16.35
+     - -13.94
+     - 5.82 (miss)
+     - 8.15
+     - -0.92
+     - 16.44 (miss)
+   * - ff_lv_hot_rhigh
+     - 17.17
+     - 2.37 (miss)
+     - 16.39
+     - -12.86
+     - 5.56 (miss)
+     - 9.84
+     - -1.39
+     - 17.15
+   * - ff_hv_cold_rlow
+     - 18.82
+     - 1.39
+     - 17.50
+     - -12.91
+     - 4.03
+     - 8.77
+     - -3.19
+     - 18.65
+   * - ff_hv_cold_rhigh
+     - 19.76
+     - 2.14 (miss)
+     - 17.76
+     - -13.77
+     - 3.79
+     - 9.29
+     - -8.09
+     - 19.60
+   * - ff_hv_hot_rlow
+     - 18.10
+     - 1.47
+     - 17.17
+     - -13.64
+     - 5.51 (miss)
+     - 10.63
+     - -0.28
+     - 18.03
+   * - ff_hv_hot_rhigh
+     - 18.99
+     - 2.26 (miss)
+     - 17.36
+     - -13.34
+     - 5.23
+     - 6.77
+     - -0.43
+     - 19.03
 
-- NF misses the 5.5 dB budget at the hot points with 1.62 V (5.60 to 5.76 dB), where the balun alone
-  gives up to 4.3 dB and the constant-gm current is highest. The row's 6 dB holds everywhere.
-- The DMGTR improvement misses 5 dB at the cold, high-resistor, low-supply points (4.84 dB at tt and
-  4.55 dB at ff, 5.11 dB at ss). There the bias current is lowest, the output level is lowest and the
-  code trimmed at 27 C gives too little auxiliary current. The row's 4 dB holds. The same points give
-  the lowest IIP3 (-9.24 to -9.27 dBm against the -10 dBm row).
-- The worst gain is 17.25 dB (ff_lv_hot_rlow), inside the 16.5 dB budget on the schematic. The drawn
-  core takes about 1.5 dB more at 670 MHz (see the rows missed).
+
+- Flatness misses 2 dB at every point with high passives (2.14 to 2.55 dB), where the res_high_po
+  loads are highest and the poles of the balun's CG output and of the DMGTR output lowest. With low
+  passives it stays between 1.39 and 1.64 dB.
+- Gain misses 16.8 dB at three points at 1.62 V with low passives (16.54 to 16.76 dB), where the loads
+  are lowest. The row's 16 dB holds everywhere, 16.54 dB at ff_lv_hot_rlow (the corner ff_hot_lowv).
+  The tone gain lies 0.1 to 0.3 dB lower (16.35 dB at worst).
+- NF misses 5.5 dB at seven hot points (5.51 to 5.82 dB), worst at ff_lv_hot_rlow. The row's 6 dB holds.
+- The improvement holds 5 dB everywhere (5.29 dB at ff_lv_cold_rlow), and the lowest IIP3 is
+  -9.22 dBm at ff_lv_cold_rhigh, 0.8 dB inside the row. The cold, high-resistor, low-supply points are
+  the tightest for IIP3, as on the schematic.
 
 The worst points are covered in CI by the corners ss_cold (ss, 1.62 V, -40 C, high passives) and
-ff_hot_lowv (ff, 1.62 V, 105 C, low passives), and tt_lv_cold_rhigh and ff_lv_cold_rhigh are listed
-here with their improvement.
+ff_hot_lowv (ff, 1.62 V, 105 C, low passives).
+
+The run before it (commit e32d978, every block schematic with its estimated wire loads) met every row
+too, with 17.25 dB of gain and 5.76 dB of NF at worst.
 
 Sizing from the gm/ID tables
 ============================
@@ -509,12 +516,12 @@ quantity                        tt      ss_hot     ff_cold     ss_cold  ff_hot_l
 gmid_cg                      16.98       14.35       18.39       22.04       13.84
 gmid_cs                      11.83       10.72       15.18       15.33       9.262
 i_cg                      0.001196    0.001118     0.00134      782.4u    0.001594
-i_cs                      0.007206    0.006899    0.007942    0.004756    0.009626
+i_cs                       0.00802    0.007678    0.008839    0.005294     0.01071
 i_cs_bias                   113.5u      108.6u      124.1u      73.67u      153.8u
 i_ib                        49.62u      49.39u      51.53u      35.66u      67.83u
 i_pmos_mirror               104.2u      102.6u      109.7u      72.72u      141.5u
 i_replica                   58.76u      55.66u      64.35u      38.26u      79.55u
-i_vdd                     0.008679    0.008283     0.00958    0.005723     0.01159
+i_vdd                     0.009493    0.009063     0.01048    0.006261     0.01268
 v_bmid                      0.3177       0.367      0.2977      0.2226      0.3747
 v_gcc                        1.127       1.181       1.101        1.06       1.154
 v_gcg                        1.127       1.181       1.101        1.06       1.154
@@ -529,7 +536,7 @@ v_pbias                       1.25       1.116       1.397      0.8958       1.2
 v_rfin                      0.3981      0.4395      0.3724      0.2873      0.4743
 v_srep                      0.3911      0.4378      0.3577       0.281      0.4735
 vmargin_bias_cascode        0.4019      0.3097      0.4533      0.5604      0.2807
-vmargin_cascode             0.8947      0.5848       1.155      0.9698      0.5424
+vmargin_cascode              0.895      0.5849       1.156      0.9701      0.5427
 vmargin_cg                  0.9814      0.6974       1.229       1.032      0.6347
 vmargin_cs                  0.2405      0.2483      0.2642      0.1578      0.2653
 vmargin_cs_bias             0.2145      0.2379      0.2292      0.1437      0.2424
@@ -567,7 +574,7 @@ codgm3
 ============  ==========  ==========  ==========  ==========  ==========
 quantity              tt      ss_hot     ff_cold     ss_cold  ff_hot_lowv
 ============  ==========  ==========  ==========  ==========  ==========
-i_supply         0.02024     0.01948     0.02188     0.01263     0.02761
+i_supply         0.02105     0.02025     0.02277     0.01317     0.02869
 v_balun_outn       1.314       1.071       1.532       1.265       1.041
 v_balun_outp       1.452       1.235       1.654       1.368       1.206
 v_dmgtr_outn      0.4093      0.4686      0.3626      0.2698       0.501
@@ -702,15 +709,18 @@ transconductance keeps the input conductance up at the slow, hot corner with hig
 constant-gm reference leaves the CG device at gm/ID 14 and S11 was closest to its limit.
 
 The CS gate has its own bias. XMB takes IB, XMN2 and the PMOS mirror return 114 uA into XMB2, and XMCS is
-62 copies of XMB2. The cascode XMCC holds the CS drain near 0.34 V, and XMBC holds XMB2 at the same drain
+69 copies of XMB2 (8.1 mA at tt, 62 copies before the revision after the drawn core). The cascode XMCC holds the CS drain near 0.34 V, and XMBC holds XMB2 at the same drain
 voltage, so the ratio holds over supply and corners. The cascode gate is the replica node through its own
 19 kohm and 1.8 pF, which makes the CS drain track the RFIN level.
 
-The two outputs carry 0.9 pF of DMGTR input each but very different load resistances (292 ohm on OUTP,
-68 ohm on OUTN). XCP adds 2.2 pF on OUTN so that the two poles coincide. The differential gain is 18.9 dB
-at 100 MHz and falls 3 dB at 680 MHz (.ac from 20 MHz to 5 GHz at tt, block fixture), so the band loses
-1.3 dB from 470 to 670 MHz. Noise that enters at either output rolls off with the signal, so the NF does
-not depend on where the poles sit as long as they match.
+The two outputs carry the DMGTR input, 1.0 to 1.2 pF each on the drawn core, but very different load
+resistances (292 ohm on OUTP, 61 ohm on OUTN). In the first cut of this balun XCP added 2.2 pF on OUTN so
+that the two poles coincided. On the drawn core equal poles need 3.9 pF and cost about 2 dB of gain and
+0.6 dB of NF at 670 MHz, because the OUTP pole then pulls the CS side down with it. XCP is now 0.3 pF
+(12 x 12 um), which leaves the OUTN pole near 1 GHz and OUTP near 440 MHz, with a phase error of about
+25 degree at 670 MHz. The NF at the hot corners is flat for XCP from 0.15 to 1.3 pF, so the larger OUTN
+swing gives more differential gain than the phase error costs in uncancelled CG noise (see the revision
+after the drawn core below).
 
 Devices
 -------
@@ -739,15 +749,15 @@ pd = ps = 2 ad/0.29 + 0.29 (nf+1)).
      - CG replica
      - 59 uA
    * - XMCS
-     - 496 / 124 / 0.15
+     - 552 / 138 / 0.15
      - 11.8
      - CS input device
-     - 7.21 mA
+     - 8.02 mA
    * - XMCC
-     - 744 / 186 / 0.15
+     - 828 / 207 / 0.15
      - 13.7
      - CS cascode
-     - 7.21 mA
+     - 8.02 mA
    * - XMB2
      - 8 / 2 / 0.15
      - 11.9
@@ -801,27 +811,28 @@ pd = ps = 2 ad/0.29 + 0.29 (nf+1)).
      - 2 in parallel, w 5.73 l 9.0
      - 292 ohm
    * - OUTN load
-     - 6 in parallel, w 5.73 l 5.86
-     - 67.5 ohm
+     - 7 in parallel, w 5.73 l 6.2
+     - 61 ohm
    * - gate feeds XRB, XRG, XRC
      - w 0.69 l 40
      - 19.4 kohm each
    * - XCC (RFIN to CS gate)
-     - MIM 45 x 45 um
-     - 4.05 pF, 0.2 pF bottom plate on RFIN
+     - MIM 48 x 48 um
+     - 4.6 pF, 0.23 pF bottom plate on RFIN
    * - XCG (CG gate), XCCAS (cascode gate)
      - MIM 45 x 45 and 30 x 30 um
      - 4.05 pF and 1.8 pF to VSS
-   * - XCP (OUTN pole trim)
-     - MIM 33 x 33 um
-     - 2.2 pF to VSS
+   * - XCP (OUTN trim)
+     - MIM 12 x 12 um
+     - 0.3 pF to VSS
 
 Wire estimates of 10 to 20 fF sit on RFIN, the CS gate, the cascode source and both outputs.
 
 Block fixture
 -------------
 
-The figures below come from a block fixture outside the project, on the schematic. It drives RFIN from a
+The figures below are those of the balun before the revision after the drawn core (CS stage at 7.2 mA,
+XCP 2.2 pF, 0.9 pF on each output). They come from a block fixture outside the project, on the schematic. It drives RFIN from a
 50 ohm source through an ideal 1 nF capacitor, with 0.3 pF of pad load at RFIN and 0.9 pF on each output.
 IB comes from the bias cell on its own supply, so IB tracks the corner as in the chain and the supply
 current is the balun's alone. The source resistor carries ``dtemp={16.85-temp}`` for a 290 K source.
@@ -3274,15 +3285,352 @@ Each failure met on the way, with its cause and fix. The block sections list the
   the middle of its spread over the five extracted corners, and the largest step error fell to
   0.35 dB.
 
-Rows missed and the attempts behind them
-=========================================
+Revision after the drawn core
+=============================
 
-Three binding rows are missed on the extracted core and stay on signoff/pending with their figures:
-gain_max and function at ss_cold, ss_hot and ff_hot_lowv, and nf at ss_hot and ff_hot_lowv. Every other
-binding row holds at all five corners, iip3 and gain_range among them. The figures are in the chain
-table above.
+The drawn core met every row but gain_max and function at ss_cold, ss_hot and ff_hot_lowv (14.85 dB at
+worst) and nf at ss_hot and ff_hot_lowv (6.18 dB at worst). The revision keeps every device of the stage
+and takes the gain back from the capacitance of the drawn core and from the balun's second output.
 
-The band-edge gain is lost at the DMGTR output. Its resistance at code 13 is about 70 ohm per side (the
+Where the gain went
+-------------------
+
+``make caps`` (``codgm3/capacitance.py``) runs the whole chain at code 13 once with the schematic core and
+once with the merged C-only extraction, with zero-volt probes between the balun and the core, and sums the
+extracted capacitors of the core by part. Before the revision, at ss_cold and auxiliary code 8
+(runs/capacitance_ss_cold.txt of commit 760d22f, first balun):
+
+.. list-table:: Chain at ss_cold, code 13, before the revision (make caps)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure at 470 / 670 MHz
+     - schematic core
+     - extracted core
+     - lost
+   * - chain gain (dB)
+     - 20.15 / 18.16
+     - 18.13 / 14.85
+     - 2.02 / 3.31
+   * - balun gain, RFIN to its outputs (dB)
+     - 16.97 / 15.59
+     - 16.31 / 14.42
+     - 0.66 / 1.17
+   * - DMGTR stage gain (dB)
+     - 3.83 / 3.50
+     - 2.47 / 1.35
+     - 1.36 / 2.15
+   * - DMGTR input on each balun output (pF)
+     - 0.80 / 0.83
+     - 1.15 / 1.21
+     -
+
+So two thirds of the band-edge loss is at the DMGTR output and one third on the balun outputs. Deleting
+every extracted capacitor of the output groups (OUTP, OUTN and the shunt nodes) from the netlist gives
+the stage its schematic gain back, and deleting those of the gate nets takes the input to 0.95 pF.
+
+Cheaper knobs were tried first, as what-ifs on the same deck (ss_cold, 670 MHz, extracted core):
+
+- A longer gain trim (XRDP and XRDN from 1.6 to 2.0 and 2.6 um, about 330 to 520 ohm) gives 0.25 and
+  0.55 dB, because the higher resistance sees the same output capacitance. It also costs the auxiliary
+  drains their headroom at ss_cold (D1), so the trim stays.
+- Larger neutralisation capacitors (16 and 20 um against 12 um) lower the chain gain by 0.1 and 0.4 dB,
+  and none at all raises it by 0.05 dB. At a stage gain of 1.2 at 670 MHz the negative capacitance they
+  present is small and their load on the outputs outweighs it. They stay at 12 um for the phase of the
+  cancellation (DMGTR iteration 4).
+- A lower balun output resistance cannot keep the balun gain, because the CG transconductance is set by
+  the match.
+
+Attempt 1: the input and output side of the drawn core
+------------------------------------------------------
+
+The layout script changed in four steps, each measured with the chain at ss_cold, code 13, auxiliary
+code 8, on the rebuilt extraction:
+
+.. list-table:: Layout steps (chain .ac at ss_cold, first balun)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Change
+     - chain 470 / 570 / 670 MHz (dB)
+     - stage 470 / 570 / 670 MHz (dB)
+     - input P / N at 670 MHz (pF)
+   * - drawn core before the revision
+     - 18.13 / 16.53 / 14.85
+     - 2.47 / 1.93 / 1.35
+     - 1.211 / 1.240
+   * - drain and source metal of every transistor only at the finger end of its bus
+     - 18.39 / 16.89 / 15.29
+     - 2.70 / 2.23 / 1.73
+     - 1.188 / 1.218
+   * - gate channels inside the outer spines, auxiliary channels straight up into their coupling plates
+     - 18.51 / 17.02 / 15.43
+     - 2.74 / 2.27 / 1.77
+     - 1.158 / 1.183
+   * - one gate line per pair row side, each beside the output in phase with it
+     - 18.69 / 17.22 / 15.65
+     - 2.80 / 2.34 / 1.83
+     - 1.111 / 1.128
+   * - unit straps 1.5 um with a 0.5 um neck
+     - 18.74 / 17.30 / 15.74
+     - 2.85 / 2.40 / 1.91
+     - 1.107 / 1.124
+   * - shunt switches back to full-length drain and source metal (kept)
+     - 18.55 / 17.03 / 15.41
+     - 2.68 / 2.17 / 1.62
+     - 1.121 / 1.140
+
+Short stripe metal on the shunt switches halves the coupling between the two sides of each switch (194
+to 92 fF) and is worth 0.3 dB, but it leaves local interconnect along most of each finger. On the RC
+extraction at ss_hot the range then moved by 1.60 dB instead of 1.1 dB (``python3 -m codgm3.wiring`` on
+a copy of that commit), so the switches keep their metal and only the pair drains end theirs at the bus.
+Narrower trunks, spines, gate lines and channels and a wider bank each gave 0.05 dB or less and were
+left out. The cell is now 265.6 x 264.0 um (70,120 um2, from 76,351 um2). The two pair rows are drawn by
+one procedure, ``pair_row``, and the shunt branches and their drivers by loops over the table of sizes.
+
+The bank keeps its rows of interleaved P and N units. The remaining output capacitance (below) is spread
+over six trunks, ten rails and 59 unit heads per side, and a bank with the P units on one half and the N
+units mirrored on the other, switches on the centre line, is the one change left that removes most of it.
+We have not drawn it.
+
+Attempt 2: the balun's second output
+------------------------------------
+
+``.noise`` at ss_hot, 670 MHz, code 13, split by device and referred to the noise factor (F - 1), before
+and after this attempt (scratch decks on the drawn core before the revision):
+
+.. list-table:: Noise factor contributions at 670 MHz, code 13
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Contributor
+     - ss_hot before
+     - ss_hot after
+     - ff_hot_lowv before
+     - ff_hot_lowv after
+   * - CS device XMCS
+     - 0.994
+     - 1.203
+     - 0.926
+     - 1.005
+   * - OUTP load (292 ohm)
+     - 0.244
+     - 0.178
+     - 0.302
+     - 0.271
+   * - RFIN sink
+     - 0.166
+     - 0.166
+     - 0.219
+     - 0.219
+   * - OUTN load
+     - 0.092
+     - 0.112
+     - 0.102
+     - 0.111
+   * - CG device, uncancelled part
+     - 0.087
+     - 0.011
+     - 0.034
+     - 0.024
+   * - CS cascode and balun bias
+     - 0.018
+     - 0.023
+     - 0.031
+     - 0.034
+   * - DMGTR stage, buffer, mixer load
+     - 0.80, 0.71, 0.05
+     - 0.54, 0.47, 0.03
+     - 0.72, 0.73, 0.04
+     - 0.62, 0.62, 0.04
+   * - NF
+     - 6.18 dB
+     - 5.72 dB
+     - 6.14 dB
+     - 5.96 dB
+
+XMCS dominates. Its excess noise factor is about 1.7 at L 0.15 at ss_hot and grows with L (1.9 at 0.18,
+2.2 at 0.25). Twice its width at the same current raised the NF to 6.36 dB and S11 to -12.0 dB, because
+its gate loads RFIN through the coupling divider. So the CS stage took the balun's 1 mA of allowance:
+XMCS 552 um (69 units of XMB2, 8.1 mA at tt), XMCC 828 um, the OUTN load 61 ohm (7 units of 6.2 um) for
+equal gain, and XCC 48 um for the same divider with the wider gate.
+
+The phase trim XCP had kept the OUTN pole at the OUTP pole. With R_P/R_N = 4.46 and each output's own
+capacitance (OUTP 0.150 pF, OUTN 0.594 pF without XCP, at ss_cold, 670 MHz) equal poles need
+XCP = 4.46 (0.150 pF + C_P) - 0.594 pF - C_N, where C_P and C_N are the DMGTR input on each output, about
+3.46 C_in + 0.08 pF for equal inputs: 3.9 pF on the drawn core before the revision and 2.8 pF with
+0.3 pF less input. Equal poles cost about 2 dB of gain and 0.6 dB of NF at 670 MHz against a small XCP,
+and the NF at the hot corners stays flat for XCP from 0.15 to 1.3 pF, so XCP is now 0.3 pF (12 x 12 um).
+The phase error between the balun outputs is then about 25 degree at 670 MHz, and its common-mode part
+meets a stage whose CMRR is about 9 dB. On the old core the worst IIP3 at ss_cold fell from -7.86 to
+-8.48 dBm with this attempt, mostly because the gain at 500 MHz rose by 1 dB. We have not separated the
+two causes.
+
+Result
+------
+
+With both attempts the rows gain_max, function and nf are met at the five corners of the sign-off run
+(chain table at the top of these notes) and at every grid point (Crossings). At ss_cold, code 13, the
+chain now gives 19.45, 18.28 and 17.00 dB at 470, 570 and 670 MHz (make caps, runs/capacitance_ss_cold.txt),
+against 18.13, 16.53 and 14.85 dB before. The balun gives 16.30 dB at 670 MHz against 14.42 dB, and the
+stage 1.62 dB against 1.35 dB. The worst IIP3 fell to -9.04 dBm at ss_cold and -9.22 dBm over the grid,
+because the gain at 500 MHz rose by about 1.5 dB, so the IIP3 row now has less than 1 dB of margin at the
+cold, high-resistor, low-supply points.
+
+Capacitance by part
+-------------------
+
+From ``make caps`` at ss_cold before (commit 760d22f, first balun) and after the revision
+(runs/capacitance_ss_cold.txt). The input figures are .ac probes, the others sums of the extracted
+capacitors of build/extracted/dmgtr.spice. A capacitor between the P and N sides counts half on each.
+
+.. list-table:: Capacitance of the drawn core, P side (N side within a few percent)
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - before
+     - after
+   * - DMGTR input on the balun output at 670 MHz, schematic core (devices)
+     - 0.830 pF
+     - 0.748 pF
+   * - DMGTR input on the balun output at 670 MHz, extracted core
+     - 1.211 pF
+     - 1.030 pF
+   * - gate nets GMP and GAP to VSS, coupling plates included
+     - 182.2 fF
+     - 137.5 fF
+   * - of which coupling plates (Magic's metal3 field capacitance, estimate)
+     - 67.8 fF
+     - 67.8 fF
+   * - gate nets to other nets (tail, outputs, the other side)
+     - 103.6 fF
+     - 69.2 fF
+   * - INP to VSS and to other nets
+     - 26.2 fF
+     - 26.9 fF
+   * - output group P (OUTP and S1P to S13P) to VSS
+     - 485.2 fF
+     - 456.0 fF
+   * - output group P to the N group, half
+     - 185.2 fF
+     - 171.2 fF
+   * - output group P to other nets (TAIL, switch gates, gate nets)
+     - 229.9 fF
+     - 192.2 fF
+
+The input on the schematic core falls from 0.83 to 0.75 pF without any change to the stage, because the
+neutralisation capacitors see the balun's new output phases. The coupling between the two sides of each
+shunt switch (194 fF in all) is set by the finger count and stays.
+
+Budgets of the revision
+-----------------------
+
+Against the budgets of the revision after the drawn core, from the grid run on the extracted core (see
+Crossings):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Budget
+     - Figure
+     - Status
+   * - chain gain at code 13, lowest over the band, 16.8 dB at every grid point
+     - 16.54 dB at worst (ff_lv_hot_rlow)
+     - missed at three low-passive, 1.62 V points
+   * - flatness at code 13, at most 2 dB at every grid point
+     - 1.39 to 2.55 dB
+     - missed at every high-passive point
+   * - NF at most 5.5 dB at every grid point
+     - 5.82 dB at worst (ff_lv_hot_rlow)
+     - missed at seven hot points
+   * - at most 0.9 pF on each balun output from the DMGTR input with its wiring
+     - 1.03 and 1.19 pF at 670 MHz at ss_cold (P and N)
+     - missed
+   * - range and step error on the RC extraction within 0.1 dB of the C-only figures
+     - -1.12 and +0.22 dB at ss_hot
+     - missed, core-wiring-rc on signoff/pending
+   * - IIP3, improvement and power as before
+     - -9.22 dBm, 5.29 dB at worst; power in the sign-off run
+     - met
+
+The P and N inputs differ because the neutralisation capacitors see the two balun outputs at different
+phases now that XCP no longer equalises their poles. The remaining gain and flatness sit in the output
+capacitance of the bank (what-if on the redrawn core: without any extracted output capacitor the stage
+gives 3.33 dB at 670 MHz at ss_cold against 1.62 dB) and in the input plates and gate wiring.
+
+Wiring resistance
+-----------------
+
+``make core-rc`` runs the steps bench on Magic's RC extraction of the core and on the C-only one, with
+the auxiliary code held at the C-only run's trim, and ``python3 -m codgm3.wiring --corner ff_hot_lowv``
+does the same at the fast, hot, low-supply corner. On the redrawn core (commit 86b178c for ss_hot,
+ce6c48f for ff_hot_lowv, first balun, runs/core_rc.txt and runs/core_rc_ff_hot_lowv.txt):
+
+.. list-table:: Steps on the RC extraction against the C-only one
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - range C only / RC (dB)
+     - change (dB)
+     - step error C only / RC (dB)
+     - change (dB)
+   * - ss_hot, before the revision
+     - 25.20 / 24.10
+     - -1.10
+     - 0.334 / 0.544
+     - +0.21
+   * - ss_hot
+     - 25.45 / 24.34
+     - -1.12
+     - 0.282 / 0.501
+     - +0.22
+   * - ff_hot_lowv
+     - 24.93 / 23.66
+     - -1.27
+     - 0.322 / 0.557
+     - +0.24
+
+The design review asks for 0.1 dB, so core-wiring-rc stays on signoff/pending. On the RC extraction
+step_error would miss at both corners and gain_range at ff_hot_lowv. The attempts of this revision made
+it no better: narrower unit straps changed nothing, and shorter stripe metal on the switches made it
+worse (-1.60 dB at ss_hot).
+
+We solved the resistor network of the RC netlist at ff_hot_lowv for the resistance from the OUTP pin to
+each group of units with their terminals joined (``scipy.sparse``, scratch script, not in the project):
+1.2 ohm to the twelve units of shunt 1, 1.3 ohm to the nine of shunt 2, 6.5 ohm to the single unit of
+shunt 13, 4.1 ohm to the four loads and 7.1 ohm to the gain trim. Against shunt 1's 5 ohm or so per side
+the first is a quarter, which matches the 0.9 dB that code 0 gains. Two things are not yet separated:
+
+- The OUTP pin sits at the foot of the outer spine, and the pair current reaches the bank through other
+  spines. Resistance between the pair drains and the bank is in series with a current source and does
+  not matter, while resistance between the bank and the buffer's tap does, so the pin's place is part of
+  the answer.
+- The kit's res_high_po model already carries its head resistance (345.8 ohm um over the width, about
+  59 ohm for a 5.73 um unit). How much of the 6.5 ohm to a single unit is its own head poly and contacts,
+  counted again by the extraction, we have not measured.
+
+The next steps are the pins at the middle of the bank's trunks, wider trunks to the low shunts, and then
+a refit of the low shunts on the RC extraction if a real wiring resistance is left.
+
+Grid on the extracted core
+--------------------------
+
+``make crossings`` ran once on the redrawn core with the revised balun (commit 354cbb1). Its table is
+in the Crossings section above and in runs/crossings. Every point meets every row of the specification,
+so no point needs a new row or corner. The points that miss a budget are listed there.
+
+Rows once missed and the attempts behind them
+=============================================
+
+gain_max and function at ss_cold, ss_hot and ff_hot_lowv and nf at ss_hot and ff_hot_lowv were missed on
+the first drawn core. The revision after the drawn core meets them at every corner and every grid point
+(attempts 5 and 6 below), and they have left signoff/pending. What follows is the record of the earlier
+attempts.
+
+The band-edge gain was lost at the DMGTR output. Its resistance at code 13 is about 70 ohm per side (the
 loads, the gain trim and the main pair's output resistance), and the drawn core adds about 1.4 pF of
 differential load to the 1 pF of the schematic, so the output pole falls from about 2.3 GHz to about
 1 GHz. The NF follows it, because with less stage gain at the band edge the noise of the output buffer
@@ -3311,3 +3659,17 @@ By analysis, closing the gain without losing the improvement at ss_cold needs on
   at 27 C, and a CTAT share in the DAC reference (VGS over R, with its own start-up) would give it;
 - a return node for the loads held at a fixed low level (CV1, CV2), which separates the output level
   from the gain and gives the auxiliary drains their headroom at ss_cold.
+
+The attempts of the revision after the drawn core (see that section):
+
+5. Drawn core with shorter gate runs, one gate line per pair row side and pair drain metal at the bus end
+   (chain .ac at ss_cold, first balun): 15.41 dB at 670 MHz, input 1.12 pF on each balun output.
+6. Balun CS stage at 8.1 mA and XCP at 0.3 pF: 17.00 dB at 670 MHz at ss_cold with the core of attempt 5
+   (chain .ac), and on the grid 16.54 dB of gain and 5.82 dB of NF at worst (make crossings, commit
+   354cbb1), so the three rows are met.
+
+Two items stay open on signoff/pending. core-wiring-rc is the steps on the RC extraction (see Wiring
+resistance in the revision after the drawn core). trim-cpu is the trim's 40 s CPU budget: on this machine
+the trim takes 59 to 72 s of CPU at tt, the landed commit c4594a8 as well, against 34 s when the budget
+was set. The work of one trim is now held by its count of accepted time points (22,632 at tt) in
+tests/test_trim.py, and the seconds stay there as a listed miss.

@@ -6,7 +6,11 @@ the plan. Findings DR1 to DR12 came from that review. Findings SR1 to SR5 came f
 the plan and the specification. Findings R1 to R8 came from a review of the first circuit by
 simulation, RV1 to RV4 from a review of the revised plan by hand calculation and DC sweeps, and CV1 to
 CV7 from a review of the changed DMGTR plan (NMOS auxiliary pair, gate bias from the output level, NMOS
-replica DAC) by a reviewer who saw only the specification and that plan. Each row names the failing case,
+replica DAC) by a reviewer who saw only the specification and that plan. Findings A1 to A4 and D1 came from
+the review after the drawn core, A1 to A4 from ac runs of the sign-off's own decks with the inner nodes
+written out and D1 from a reviewer who read the specification, the plan and the netlists. The revision
+that answers them changed sizes and layout only, no block's architecture, so it had no review of its
+own. Each row names the failing case,
 its severity, the fix that the plan or the design now carries, and the test or run that covers it with
 its result. Unless a row says otherwise, results are from the sign-off run of commit 2f4f353 (``.ci/run`` on a
 clean clone), whose RF figures equal those of the earlier runs on 797e926 and 43b1b34, with the DMGTR
@@ -250,3 +254,46 @@ core extracted from its drawn layout and the other blocks schematic.
      - No PTAT share. A CTAT share was not built, so the cold corner stays the weakest.
      - Optimum code 14 at -40 C against 8 at 27 C (tt); improvement at ss_cold 5.96 dB and 4.55 dB at
        ff_lv_cold_rhigh on the grid.
+   * - A1
+     - At code 13 the chain fell 3.3 dB from 470 to 670 MHz at ss_cold (2.6 dB at tt), 1.9 dB of it at
+       the balun's output pole, and gain_max missed there by 1.15 dB.
+     - blocks
+     - Capacitance on each balun output at most 0.9 pF with wiring, gain at least 16.8 dB and flatness
+       at most 2 dB at every grid point on the extracted core. The drawn core was redrawn for less
+       capacitance and the balun's OUTN trim was cut from 2.2 to 0.3 pF (design notes, revision after
+       the drawn core).
+     - ac bench prints flat_db and balun_gain_db at every corner. On the grid (make crossings, commit 354cbb1): gain at
+       code 13 16.54 dB at worst against 16 dB, flatness 1.39 to 2.55 dB (budget missed at the 12
+       high-passive points), balun gain at 670 MHz 16.27 to 17.76 dB. make caps at ss_cold: 1.03 pF on
+       each balun output, budget missed.
+   * - A2
+     - The drawn core put 0.40 pF of wiring and plates on each input and 0.69 pF on each output.
+     - blocks
+     - Gate channels beside the outer spines and into the coupling plates, one gate line per pair row
+       side, pair drain metal only at the bus end, narrower unit straps.
+     - ``make caps`` at ss_cold before and after: the core's input on each balun output 1.21 to 1.03 pF
+       at 670 MHz (0.75 pF on the schematic core), the gate nets to VSS 182 to 138 fF, the P output
+       group to VSS 485 to 456 fF and to the N group 185 to 171 fF a side. The 0.9 pF budget is missed.
+   * - A3
+     - Grid points beyond the five corners also missed gain and NF on the extracted core.
+     - blocks
+     - ``make crossings`` runs on the extracted core.
+     - ``make crossings`` on the extracted core (commit 354cbb1, runs/crossings): every row of the
+       specification met at all 24 points; gain 16.54 dB and NF 5.82 dB at worst (ff_lv_hot_rlow),
+       IIP3 -9.22 dBm at worst. Budgets missed: flatness at the 12 high-passive points, gain 16.8 dB at
+       three points, NF 5.5 dB at seven.
+   * - A4
+     - On Magic's RC extraction at ss_hot the range moved 1.1 dB and the step error reached 0.544 dB.
+     - blocks
+     - Wider low-shunt wiring or shunts refitted on the RC extraction, until the RC figures lie within
+       0.1 dB of the C-only ones. Not reached.
+     - ``make core-rc`` on the redrawn core: range -1.12 dB and step error +0.22 dB at ss_hot, -1.27 and
+       +0.24 dB at ff_hot_lowv. Open as core-wiring-rc on signoff/pending.
+   * - D1
+     - Taking the gain trim off with a cold share in the auxiliary DAC leaves the auxiliary drains about
+       0.04 V at the two-tone peaks at ss_cold.
+     - blocks
+     - The trim stays at 327 ohm. A longer trim gave only 0.25 to 0.55 dB at 670 MHz on the extracted
+       core, because the output capacitance then sets the band edge.
+     - dmgtr bench at ss_cold with the trim in place: 6.11 dB at ss_cold and 5.29 dB at worst over the grid
+       (make crossings, commit 354cbb1), met.

@@ -49,16 +49,18 @@ ff_cold, ss_cold and ff_hot_lowv, the last being ff, 1.62 V, 105 C with low pass
 | trimmed auxiliary code (twotone, extracted core) | 4 to 27 | 6 | 4 to 8 | | |
 
 The same chain over the 24-point grid of process, supply ends, temperature ends and passive extremes
-(`make crossings`, every block schematic, commit e32d978) met every row at every point. Its table is in
-runs/crossings and in doc/design_notes.rst, which also records the attempts behind every missed row.
+(`make crossings`, DMGTR core extracted, commit 354cbb1) met every row at every point, with 16.54 dB of gain, 5.82 dB of NF and -9.22 dBm of IIP3 at worst. It misses the revision's budgets of flatness, gain and NF at some points. Its table is in runs/crossings and in
+doc/design_notes.rst, which also records the attempts behind every missed row and budget.
 Plots of the gain by code, the gain over the band and the improvement by auxiliary code at tt are in
 doc/plots (`make plots`, from the sign-off run's ngspice output), beside a picture of the drawn core
 (`make core-plot`).
 
-The steps bench on Magic's RC extraction of the drawn core at ss_hot (`make core-rc`, outside CI) gives a
-range of 24.10 dB and a step error of 0.544 dB, against 25.20 and 0.334 dB on the C-only extraction that
-the sign-off uses, so the drawn shunt branches carry more resistance than we estimated and the step error
-would miss there. signoff/pending keeps it as core-wiring-rc.
+The steps bench on Magic's RC extraction of the drawn core (`make core-rc`, outside CI) gives a range of
+24.34 dB and a step error of 0.501 dB at ss_hot, against 25.45 and 0.282 dB on the C-only extraction
+that the sign-off uses, and 23.66 and 0.557 dB at ff_hot_lowv against 24.93 and 0.322 dB
+(runs/core_rc.txt, runs/core_rc_ff_hot_lowv.txt). The low shunts see about a quarter of their own
+resistance again in the extracted wiring, so step error would miss at both corners on the RC extraction.
+signoff/pending keeps it as core-wiring-rc.
 
 The datasheet, doc/datasheet.rst (`make datasheet`), gives every figure with its minimum, typical and
 maximum over the five corners and its source, the pinout, the control interface, and the main curves.
@@ -148,7 +150,9 @@ make test    # measurement tests, the decoder bench, then signoff run on every c
 
 `make corners` and `make mc` repeat the typical runs at the other corners and over the mismatch set and
 record them under runs/. `make crossings` runs ac, noise, dmgtr and twotone once over the 24-point grid
-and records the table under runs/crossings (about 20 minutes on 8 cores). `make core` draws the DMGTR core
+with the drawn core extracted and records the table under runs/crossings (about an hour on 7 cores).
+`make caps` compares the capacitance that the drawn core puts on the balun outputs, and the chain's
+gain, with those of the schematic core at ss_cold, and sums the extracted capacitors by part. `make core` draws the DMGTR core
 into build/core, `make extracted` extracts it with Magic through `signoff extract` and merges each
 transistor's fingers into one device for the benches, `make core-plot` draws its picture, and `make
 core-rc` compares the steps at ss_hot on Magic's RC extraction with the C-only one. `make gmid` builds
