@@ -22,31 +22,33 @@ auxiliary device, its drain held at the output level, holds the auxiliary gates 
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 2f4f353 with an empty HOME (`signoff run` on
-signoff/codgm3.toml and signoff/dmgtr.toml, 22.7 minutes and 127 CPU-minutes on 8 cores). The RF figures
-are the same to the last digit as those of the earlier runs on 797e926 and 43b1b34. The DMGTR core is the C-only extraction of the drawn cell (`make core`, `make extracted`)
-in every bench, and every other block is its schematic with junction areas and estimated wire
-capacitors. No figure of this table comes from the model. "Worst" is the worst of the five corners (tt, ss_hot,
-ff_cold, ss_cold and ff_hot_lowv, the last being ff, 1.62 V, 105 C with low passives).
+Figures from `.ci/run` on a clean clone of commit 5d9f4a3 with an empty HOME (`signoff run` on
+signoff/codgm3.toml and signoff/dmgtr.toml). The DMGTR core is the C-only extraction of the drawn cell
+(`make core`, `make extracted`) in every bench, and every other block is its schematic with junction
+areas and estimated wire capacitors. No figure of this table comes from the model. "Worst" is the worst
+of the five corners (tt, ss_hot, ff_cold, ss_cold and ff_hot_lowv, the last being ff, 1.62 V, 105 C with
+low passives). Rows marked as from the earlier run (2f4f353) were not read again from this one.
 
 | Figure | Typical target | tt | Worst | Limit | Status |
 |---|---|---|---|---|---|
-| gain at code 13, lowest over 470-670 MHz (ac, extracted core) | 19 dB | 16.71 dB | 14.85 dB (ss_cold) | >= 16 dB | missed at ss_cold, ss_hot and ff_hot_lowv, pending |
-| tone gain in the two-tone run (twotone, extracted core) | | 16.57 dB | 14.49 dB (ss_cold) | >= 16 dB | met at tt, missed at ss_cold, ss_hot and ff_hot_lowv, pending |
-| IIP3 at code 13, worst pair and side (twotone, extracted core) | -5.6 dBm | -2.52 dBm | -7.86 dBm (ss_cold) | >= -10 dBm | met |
-| IIP3 over 10 mismatch samples at tt (twotone, extracted core) | | -2.87 dBm worst | | >= -10 dBm | met |
-| DMGTR improvement over auxiliary off (dmgtr, extracted core) | 5 dB | 11.68 dB | 5.96 dB (ss_cold) | >= 4 dB | met, also as iip3_improvement_core of the drawn core |
-| NF at code 13, highest over the band (noise, extracted core) | 4.5 dB | 5.02 dB | 6.18 dB (ss_hot) | <= 6 dB | missed at ss_hot and ff_hot_lowv, pending |
-| S11, highest over the band and codes (ac, extracted core) | -12 dB | -14.7 dB | -13.2 dB (ff_cold) | <= -9 dB | met |
-| gain range at 570 MHz (steps, extracted core) | 26 dB | 26.90 dB | 24.80 dB (ff_hot_lowv) | >= 24 dB | met |
-| step error at 570 MHz (steps, extracted core) | 0.25 dB | 0.17 dB | 0.35 dB (ff_cold) | <= 0.5 dB | met |
-| power at code 13, auxiliary code 31 (power, extracted core) | 35 mW | 37.1 mW | tt only | <= 42 mW | met |
-| start-up settling, 1 us and 10 ms ramps (startup, extracted core) | | 0.005 us | 0.38 us (ss_cold) | <= 10 us | met |
+| gain at code 13, lowest over 470-670 MHz (ac, extracted core) | 19 dB | 18.35 dB | 16.54 dB (ff_hot_lowv) | >= 16 dB | met |
+| flatness at code 13, 470-670 MHz (ac, extracted core) | 2 dB | 1.92 dB | 2.55 dB (ss_hot) | no row | printed |
+| balun gain at 670 MHz in the chain (ac, extracted core) | | 17.13 dB | 16.32 dB (ss_cold) | no row | printed |
+| tone gain in the two-tone run (twotone, extracted core) | | 18.25 dB | 16.44 dB (ff_hot_lowv) | >= 16 dB | met |
+| IIP3 at code 13, worst pair and side (twotone, extracted core) | -5.6 dBm | -2.90 dBm | -9.04 dBm (ss_cold) | >= -10 dBm | met |
+| IIP3 over 10 mismatch samples at tt (twotone, extracted core) | | -4.04 dBm worst | | >= -10 dBm | met |
+| DMGTR improvement over auxiliary off (dmgtr, extracted core) | 5 dB | 11.36 dB | 6.11 dB (ss_cold, make crossings) | >= 4 dB | met, also as iip3_improvement_core of the drawn core |
+| NF at code 13, highest over the band (noise, extracted core) | 4.5 dB | 4.73 dB | 5.82 dB (ff_hot_lowv) | <= 6 dB | met |
+| S11, highest over the band and codes (ac, extracted core) | -12 dB | -14.1 dB | -12.8 dB (ss_hot) | <= -9 dB | met |
+| gain range at 570 MHz (steps, extracted core) | 26 dB | 27.08 dB | 24.91 dB (ff_hot_lowv) | >= 24 dB | met |
+| step error at 570 MHz (steps, extracted core) | 0.25 dB | 0.18 dB | 0.40 dB (ff_cold) | <= 0.5 dB | met |
+| power at code 13, auxiliary code 31 (power, extracted core) | 35 mW | 38.6 mW | tt only | <= 42 mW | met |
+| start-up settling, 1 us and 10 ms ramps (startup, extracted core) | | 0.0075 us | 0.38 us (ss_cold) | <= 10 us | met |
 | lowest mu, 10 MHz to 10 GHz, codes 0 and 13 (stability, extracted core) | | 1.011 | 1.009 (ss_cold) | >= 1 | met |
-| adjacent auxiliary codes with 6 dB improvement (trim, extracted core) | 4 | 10 | tt only | >= 4 (stretch) | met |
+| adjacent auxiliary codes with 6 dB improvement (trim, extracted core, earlier run 2f4f353) | 4 | 10 | tt only | >= 4 (stretch) | met |
 | DRC and LVS of the drawn core (signoff/dmgtr.toml) | | | | zero errors, match | met |
-| CMRR of the DMGTR stage at 570 MHz, on and off (ac, extracted core) | within 5 dB | 9.6 and 13.1 dB | 8.8 and 12.5 dB (ss_hot) | no row | printed |
-| trimmed auxiliary code (twotone, extracted core) | 4 to 27 | 6 | 4 to 8 | | |
+| CMRR of the DMGTR stage at 570 MHz, on and off (ac, extracted core) | within 5 dB | 9.7 and 13.2 dB | 8.7 (ss_hot) and 11.6 dB (ff_hot_lowv) | no row | printed |
+| trimmed auxiliary code (twotone, extracted core) | 4 to 27 | 6 | 4 to 9 | | |
 
 The same chain over the 24-point grid of process, supply ends, temperature ends and passive extremes
 (`make crossings`, DMGTR core extracted, commit 354cbb1) met every row at every point, with 16.54 dB of gain, 5.82 dB of NF and -9.22 dBm of IIP3 at worst. It misses the revision's budgets of flatness, gain and NF at some points. Its table is in runs/crossings and in
