@@ -65,7 +65,9 @@ resistance again in the extracted wiring, so step error would miss at both corne
 signoff/pending keeps it as core-wiring-rc.
 
 The datasheet, doc/datasheet.rst (`make datasheet`), gives every figure with its minimum, typical and
-maximum over the five corners and its source, the pinout, the control interface, and the main curves.
+maximum over the five corners and its source, the pinout, the control interface, and the main curves. It
+was built from the sign-off run of 2f4f353 and has not yet been rebuilt for the redrawn core and the
+revised balun, so its figures are those of the earlier design; the table above supersedes them.
 
 ## Model, logic and flow
 
