@@ -18,7 +18,7 @@ XRLP0 VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=9.0
 XRLP1 VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=9.0
 
 * COMMON SOURCE
-* gm/ID 12 at L 0.15, 8.1 mA, 69 units of XMB2
+* gm/ID 12 at L 0.15, 8.0 mA, 69 units of XMB2
 XMCS MID GCS VSS VSS sky130_fd_pr__nfet_01v8 w=552 l=0.15 nf=138 ad=80.62 as=80.62 pd=596.3 ps=596.3
 * gm/ID 14 at L 0.15, 1.5 times the input device
 XMCC OUTN GCC MID VSS sky130_fd_pr__nfet_01v8 w=828 l=0.15 nf=207 ad=120.64 as=120.64 pd=892.3 ps=892.3

@@ -6,11 +6,10 @@ import math
 import pathlib
 import re
 
-from codgm3 import kit, measure
+from codgm3 import gdec_netlist, kit, measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "dmgtr.spice"
-EXTRACTED = ROOT / "build" / "extracted" / "dmgtr.spice"
 MERGED = ROOT / "build" / "extracted" / "dmgtr_merged.spice"
 DECODER = ROOT / "build" / "gdec" / "gdec.spice"
 FREQUENCIES = (470e6, 570e6, 670e6)
@@ -113,8 +112,7 @@ def deck(corner, core, code):
     top = top.replace(".ends codgm3", probes + ".ends codgm3")
     cells = [ROOT / "cells" / f"{name}.spice" for name in ("balun", "obuf", "bias", "auxdac")]
     includes = "".join(f".include {path}\n" for path in [*cells, pathlib.Path(core).resolve(),
-                                                       kit.PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-                                                       DECODER])
+                                                       gdec_netlist.KIT_CELLS, DECODER])
     return (f"DMGTR core capacitance at {corner}\n{kit.header(corner)}{includes}{top}\n"
             f".include {ROOT / 'benches' / 'common' / 'board.spice'}\n"
             f".param source_dtemp={16.85 - temp:g} gcode=13 acode={code}\n"
@@ -163,7 +161,8 @@ def run(corner, core, code, folder):
 def report(corner, code, folder):
     schematic = run(corner, SCHEMATIC, code, pathlib.Path(folder) / "schematic")
     extracted = run(corner, MERGED, code, pathlib.Path(folder) / "extracted")
-    text = EXTRACTED.read_text()
+    # The merged netlist keeps every extracted capacitor
+    text = MERGED.read_text()
     lines = [f"DMGTR core at {corner}, gain code 13, auxiliary code {code}",
              "", "Capacitance on each balun output from the DMGTR input, pF (.ac probes)",
              f"{'MHz':>5} {'schematic P':>12} {'N':>6} {'extracted P':>12} {'N':>6}"]

@@ -74,19 +74,13 @@ def trim(environment, log=print):
     code = max(confirmed, key=confirmed.get)
     seconds = _cpu_seconds() - start
     traces = [f"hd3_{c}.txt" for c in harmonics] + [f"trim_confirm_{c}.txt" for c in confirmed]
-    timepoints = sum(_rows(environment.folder / name) for name in traces)
+    timepoints = sum(len(tones.read_trace(environment.folder / name)[0]) for name in traces)
     log(f"trim: HD3 by code {', '.join(f'{c}:{harmonics[c]:.1f}' for c in sorted(harmonics))}")
     log(f"trim: confirmed {', '.join(f'{c}:{confirmed[c]:.2f} dBm' for c in confirmed)}; code {code}; "
         f"{seconds:.1f} s of CPU, {timepoints} time points")
     return {"code": code, "harmonics": harmonics, "confirmed": confirmed, "seconds": seconds,
             "timepoints": timepoints}
 
-
-def _rows(path):
-    """Accepted time points of one written trace; a missing trace raises."""
-    if not path.is_file():
-        raise measure.MeasurementError(f"{path}: no simulator output")
-    return sum(1 for line in path.read_text().splitlines() if line.strip())
 
 
 def _cpu_seconds():

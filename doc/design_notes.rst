@@ -702,7 +702,7 @@ transconductance keeps the input conductance up at the slow, hot corner with hig
 constant-gm reference leaves the CG device at gm/ID 14 and S11 was closest to its limit.
 
 The CS gate has its own bias. XMB takes IB, XMN2 and the PMOS mirror return 114 uA into XMB2, and XMCS is
-69 copies of XMB2 (8.1 mA at tt, 62 copies before the revision after the drawn core). The cascode XMCC holds the CS drain near 0.34 V, and XMBC holds XMB2 at the same drain
+69 copies of XMB2 (8.0 mA at tt, 62 copies before the revision after the drawn core). The cascode XMCC holds the CS drain near 0.34 V, and XMBC holds XMB2 at the same drain
 voltage, so the ratio holds over supply and corners. The cascode gate is the replica node through its own
 19 kohm and 1.8 pF, which makes the CS drain track the RFIN level.
 
@@ -3445,7 +3445,7 @@ and after this attempt (scratch decks on the drawn core before the revision):
 XMCS dominates. Its excess noise factor is about 1.7 at L 0.15 at ss_hot and grows with L (1.9 at 0.18,
 2.2 at 0.25). Twice its width at the same current raised the NF to 6.36 dB and S11 to -12.0 dB, because
 its gate loads RFIN through the coupling divider. So the CS stage took the balun's 1 mA of allowance:
-XMCS 552 um (69 units of XMB2, 8.1 mA at tt), XMCC 828 um, the OUTN load 61 ohm (7 units of 6.2 um) for
+XMCS 552 um (69 units of XMB2, 8.0 mA at tt), XMCC 828 um, the OUTN load 61 ohm (7 units of 6.2 um) for
 equal gain, and XCC 48 um for the same divider with the wider gate.
 
 The phase trim XCP had kept the OUTN pole at the OUTP pole. With R_P/R_N = 4.46 and each output's own
@@ -3657,7 +3657,7 @@ The attempts of the revision after the drawn core (see that section):
 
 5. Drawn core with shorter gate runs, one gate line per pair row side and pair drain metal at the bus end
    (chain .ac at ss_cold, first balun): 15.41 dB at 670 MHz, input 1.12 pF on each balun output.
-6. Balun CS stage at 8.1 mA and XCP at 0.3 pF: 17.00 dB at 670 MHz at ss_cold with the core of attempt 5
+6. Balun CS stage at 8.0 mA and XCP at 0.3 pF: 17.00 dB at 670 MHz at ss_cold with the core of attempt 5
    (chain .ac), and on the grid 16.54 dB of gain and 5.82 dB of NF at worst (make crossings, commit
    354cbb1), so the three rows are met.
 

@@ -77,7 +77,7 @@ def test_trim_ignores_seed_temperature_and_supply(tmp_path):
 
 @pytest.mark.slow
 @pytest.mark.xfail(reason="listed miss: 59 to 72 s of CPU on this machine against 40 s, see signoff/pending",
-                   strict=False)
+                   raises=AssertionError, strict=False)
 def test_trim_cpu_seconds():
     if not TRIM_SECONDS:
         pytest.fail("the trim test above did not run")
