@@ -3318,16 +3318,17 @@ extracted capacitors of the core by part. Before the revision, at ss_cold and au
      - 1.15 / 1.21
      -
 
-So two thirds of the band-edge loss is at the DMGTR output and one third on the balun outputs. Deleting
-every extracted capacitor of the output groups (OUTP, OUTN and the shunt nodes) from the netlist gives
-the stage its schematic gain back, and deleting those of the gate nets takes the input to 0.95 pF.
+So two thirds of the band-edge loss is at the DMGTR output and one third on the balun outputs. On the
+redrawn core of attempt 1, deleting every extracted capacitor of the output groups (OUTP, OUTN and the
+shunt nodes) from the netlist gives the stage 3.33 dB at 670 MHz, near the schematic's 3.50 dB, and
+deleting those of the gate nets takes the input to 0.95 pF.
 
 Cheaper knobs were tried first, as what-ifs on the same deck (ss_cold, 670 MHz, extracted core):
 
 - A longer gain trim (XRDP and XRDN from 1.6 to 2.0 and 2.6 um, about 330 to 520 ohm) gives 0.25 and
   0.55 dB, because the higher resistance sees the same output capacitance. It also costs the auxiliary
   drains their headroom at ss_cold (D1), so the trim stays.
-- Larger neutralisation capacitors (16 and 20 um against 12 um) lower the chain gain by 0.1 and 0.4 dB,
+- Larger neutralisation capacitors (16 and 20 um against 12 um) lower the chain gain by about 0.15 and 0.45 dB,
   and none at all raises it by 0.05 dB. At a stage gain of 1.2 at 670 MHz the negative capacitance they
   present is small and their load on the outputs outweighs it. They stay at 12 um for the phase of the
   cancellation (DMGTR iteration 4).
