@@ -30,10 +30,10 @@ XMBAL IB_BAL VP VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=1 nf=18 ad=11.02 as=11.02
 XMDAC IB_DAC VP VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=1 nf=18 ad=11.02 as=11.02 pd=81.51 ps=81.51
 
 * SUNK OUTPUTS
-* gm/ID 15 at L=1, 50 uA
-XMDMG IB_DMG VN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
-* gm/ID 15 at L=1, 50 uA
-XMBUF IB_BUF VN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
+* gm/ID 15 at L=1, 450 uA for the tail reference
+XMDMG IB_DMG VN VSS VSS sky130_fd_pr__nfet_01v8 w=288 l=1 nf=72 ad=42.34 as=42.34 pd=313.2 ps=313.2
+* gm/ID 15 at L=1, 250 uA for the follower reference
+XMBUF IB_BUF VN VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=40 ad=23.78 as=23.78 pd=175.9 ps=175.9
 
 * WIRE ESTIMATES
 Cwire_vn VN VSS 5f

@@ -2,9 +2,9 @@
 * Junction areas take ad = as = 0.29*W*(nf+1)/(2*nf) um2 and pd = ps = 2*ad/0.29 + 0.58*(nf+1)/2 um.
 
 * BIAS AND TAIL
-* Tail reference, 50 uA at the tail's current density
-XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
-* 160 units of XMB in two devices, 7 mA at tt
+* Tail reference at the tail's current density, 450 uA. Its 22.5 um2 holds the tail's copy to 1.4% at ss_cold.
+XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=18 ad=13.78 as=13.78 pd=100.5 ps=100.5
+* 17.8 times XMB in two devices, 7 mA at tt
 XMT0 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.25 nf=160 ad=116.7 as=116.7 pd=851.7 ps=851.7
 XMT1 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.25 nf=160 ad=116.7 as=116.7 pd=851.7 ps=851.7
 

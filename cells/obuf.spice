@@ -2,8 +2,8 @@
 * Junction areas take ad = as = 0.29*W*(nf+1)/(2*nf) um2 and pd = ps = 2*ad/0.29 + 0.58*(nf+1)/2 um.
 
 * MIRROR
-* gm/ID 12 at L=0.25, 50 uA
-XMDIODE IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+* gm/ID 12 at L=0.25, 250 uA. Its 25 um2 holds each source's copy to 1.4% at ss_cold.
+XMDIODE IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=20 ad=15.23 as=15.23 pd=111.1 ps=111.1
 XCDECOUPLE IB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * CURRENT SOURCES

@@ -6,7 +6,7 @@ set table {
     main      {w 320  l 0.18 nf 64  count 1 parts 4}
     aux       {w 320  l 0.25 nf 40  count 1 parts 2}
     tail      {w 800  l 0.25 nf 160 count 2 parts 8 rows 2}
-    reference {w 10   l 0.25 nf 2}
+    reference {w 90   l 0.25 nf 18}
     dummy     {nf 2}
     shunt_switch {l 0.15}
     couple_main {w 42 l 42}
@@ -1132,16 +1132,18 @@ set reference_nf [dict get $reference nf]
 set per_row [expr {$tail_parts / $tail_rows}]
 set y [expr {max($y, $main_well_top + 2.5)}]
 set tail_list {}
+# the reference is split between the rows, at the middle of each
+if {$reference_nf % $tail_rows} {error "reference fingers do not fill $tail_rows rows"}
 for {set row 0} {$row < $tail_rows} {incr row} {
     set parts [list [list $dummy_nf VDD VDD VDD]]
     for {set index 0} {$index < $per_row} {incr index} {
-        if {$row == $tail_rows - 1 && $index == $per_row / 2} {
-            lappend parts [list $reference_nf IB VDD IB]
+        if {$index == $per_row / 2} {
+            lappend parts [list [expr {$reference_nf / $tail_rows}] IB VDD IB]
         }
         lappend parts [list $nf_part IB VDD TAIL]
     }
     lappend parts [list $dummy_nf VDD VDD VDD]
-    if {$row == $tail_rows - 1} {set buses {VDD TAIL IB}} else {set buses {VDD TAIL}}
+    set buses {VDD TAIL IB}
     set width [row_width $tail_l $parts]
     set yc [expr {$y + 3.0 + [row_outer pfet $finger 1]}]
     set tail_row [mos_row pfet $tail_l $finger $parts $buses {IB} [expr {-$width / 2.0}] $yc]
