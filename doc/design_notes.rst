@@ -3609,6 +3609,101 @@ the first is a quarter, which matches the 0.9 dB that code 0 gains. Two things a
 The next steps are the pins at the middle of the bank's trunks, wider trunks to the low shunts, and then
 a refit of the low shunts on the RC extraction if a real wiring resistance is left.
 
+Third attempt (commit bc3a9d4). The bank trunks went from 3 to 4 um and the switch buses from 0.8 to
+1.2 um high. Each was priced with the ac bench on the C-only extraction (auxiliary code 9 at ss_cold and
+4 at ff_hot_lowv):
+
+.. list-table:: Wiring steps of the third attempt, ac bench, C-only extraction
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - ss_cold gain / flatness (dB)
+     - ff_hot_lowv gain / flatness (dB)
+   * - before (commit 57df9d1)
+     - 17.108 / 2.453
+     - 16.539 / 1.546
+   * - switch buses 1.2 um, alone
+     - 17.082 / 2.464
+     - 16.522 / 1.554
+   * - trunks 4 um, alone
+     - 17.072 / 2.469
+     - 16.517 / 1.557
+   * - both (kept)
+     - 17.046 / 2.480
+     - 16.500 / 1.565
+   * - unit straps 3 um without the neck (not kept)
+     - 16.988 / 2.504
+     - 16.464 / 1.582
+   * - trunks 5 um (not kept)
+     - 17.037 / 2.484
+     - 16.495 / 1.567
+
+Steps on the RC extraction of commit bc3a9d4 (runs/core_rc.txt and runs/core_rc_ff_hot_lowv.txt), against
+the runs recorded before this attempt:
+
+.. list-table:: Steps on the RC extraction, third attempt
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - range C only / RC (dB)
+     - change (dB)
+     - step error C only / RC (dB)
+     - change (dB)
+   * - ss_hot, before
+     - 25.45 / 24.34
+     - -1.12
+     - 0.282 / 0.501
+     - +0.22
+   * - ss_hot
+     - 25.45 / 24.37
+     - -1.08
+     - 0.282 / 0.494
+     - +0.21
+   * - ff_hot_lowv, before
+     - 24.93 / 23.66
+     - -1.27
+     - 0.322 / 0.557
+     - +0.24
+   * - ff_hot_lowv
+     - 24.89 / 23.65
+     - -1.23
+     - 0.329 / 0.558
+     - +0.23
+
+The change is 0.03 to 0.04 dB smaller. At ff_hot_lowv the RC range itself did not move (23.65 against
+23.66 dB), and the change is smaller only because the C-only range fell by 0.05 dB with the added
+capacitance. The largest RC step error stays at codes 11 to 12 (1.51 dB at ss_hot), where shunt 12
+is a single unit with a 15 um switch.
+
+To see where the change comes from we estimated the steps at DC on the RC netlist (scratch script, not in
+the project): a differential current into the pair drains, each unit at its model value, each switch
+finger at a fixed on-resistance, and the extracted resistors kept or shorted. Before this attempt it moves
+the range by -0.93 dB against the bench's -1.12 dB, and it gives the same 4.3 to 8.6 ohm from the OUTP pin
+to the units. Zeroing one kind of resistance in a copy of Magic's tech file took off 0.45 dB for the licon
+contacts of the switches' sources and drains (185 ohm a cut in Magic's tech), 0.16 dB for their n+
+diffusion, 0.14 dB for local interconnect and 0.18 dB for metal1 to metal4 with mcon and vias together.
+Most of the change is therefore in the switches' own contacts, which the C-only netlist leaves to the nfet
+model, and not in the wiring. The local interconnect is mostly the unit heads, which Magic extracts as
+local interconnect from the body edge to the middle of the mcon array (about 2.4 ohm a head), although the
+kit's 68.05 ohm of ends already covers the head. In the steps bench at ss_hot on the RC netlist of
+commit bc3a9d4 (scratch decks, auxiliary code 9), shorting the extracted resistors that touch the switches'
+source and drain terminals brings the RC range from 24.37 to 24.90 dB and the step error from 0.494 to
+0.385 dB. Shorting those that touch the unit terminals instead gives 24.74 and 0.436 dB.
+
+Rails of 2.5 um, 4 um via landings on trunks and rails, and rails widened where they cross a spine in
+metal2 each took 0.03 dB or less off the estimate for 12 to 55 fF more on each output group, and were not
+drawn. Pins at the middle of the lowest trunk of each output made the estimate better with the label on
+metal2 (-0.80 against -0.87 dB) and worse with it on metal3 (-1.01 dB), on the same drawing, because
+Magic builds the resistor network outward from the port. The steps bench with the metal3 label gave
+24.31 dB of RC range at ss_hot against 24.37 dB, so the pins stay at the foot of the outer spines.
+
+The review's 0.1 dB cannot be reached through the wiring, and core-wiring-rc stays on signoff/pending. We
+first have to settle whether the nfet model already holds the resistance of the switches' source and drain
+contacts, and whether the extracted head resistance counts the ends twice. If a real resistance is left,
+the low shunts can then be refit on the RC extraction.
+
 Grid on the extracted core
 --------------------------
 
