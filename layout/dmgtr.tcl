@@ -43,7 +43,7 @@ set shunts {
 set unit_space  1.3    ;# between resistor units of the bank
 set dummy_shortest 0.51 ;# shortest dummy unit, a 0.35 um body (P+poly.1a in Magic's rules)
 set part_gap    0.6    ;# between transistor parts of a row
-set trunk_width 4.0    ;# OUTP and OUTN trunks of the bank, metal2 and metal3
+set trunk_width 3.0    ;# OUTP and OUTN trunks of the bank, metal2 and metal3
 set trunk_gap   2.0    ;# trunk to the switch rail of its row, with a substrate strip between
 set rail_offset 2.2    ;# switch rails clear of the unit heads, from the body end
 set rail_width  1.5    ;# switch rails, metal3
@@ -53,7 +53,7 @@ set spine_clear 1.0    ;# trunks and rails in metal2 only this far either side o
 set spine_width 4.0    ;# metal4 spines from the bank to the pairs
 set spine_pairs 3
 set switch_span 4      ;# units per side served by one part of a shunt switch
-set switch_bus  1.2    ;# switch buses at the finger ends, so little of each stripe runs under the other
+set switch_bus  0.8    ;# switch buses at the finger ends, so little of each stripe runs under the other
 set bias_pitch 2.0
 set bias_segment 10.0  ;# longer bias resistors are folded into an odd number of series segments
 set bank_width  200    ;# longest bank row before a new row starts
