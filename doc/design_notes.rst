@@ -3629,7 +3629,7 @@ Third attempt (commit bc3a9d4). The bank trunks went from 3 to 4 um and the swit
    * - trunks 4 um, alone
      - 17.072 / 2.469
      - 16.517 / 1.557
-   * - both (kept)
+   * - both (reverted)
      - 17.046 / 2.480
      - 16.500 / 1.565
    * - unit straps 3 um without the neck (not kept)
@@ -3674,7 +3674,8 @@ the runs recorded before this attempt:
 
 The change is 0.03 to 0.04 dB smaller. At ff_hot_lowv the RC range itself did not move (23.65 against
 23.66 dB), and the change is smaller only because the C-only range fell by 0.05 dB with the added
-capacitance. The largest RC step error stays at codes 11 to 12 (1.51 dB at ss_hot), where shunt 12
+capacitance. For 0.04 to 0.06 dB of gain at the two corners shortest of it, that is not worth keeping
+ahead of the attenuator's bypass, so the trunks and buses went back to 3 and 0.8 um (commit a8db0b4). The largest RC step error stays at codes 11 to 12 (1.51 dB at ss_hot), where shunt 12
 is a single unit with a 15 um switch.
 
 To see where the change comes from we estimated the steps at DC on the RC netlist (scratch script, not in
@@ -3690,7 +3691,10 @@ local interconnect from the body edge to the middle of the mcon array (about 2.4
 kit's 68.05 ohm of ends already covers the head. In the steps bench at ss_hot on the RC netlist of
 commit bc3a9d4 (scratch decks, auxiliary code 9), shorting the extracted resistors that touch the switches'
 source and drain terminals brings the RC range from 24.37 to 24.90 dB and the step error from 0.494 to
-0.385 dB. Shorting those that touch the unit terminals instead gives 24.74 and 0.436 dB.
+0.385 dB. Shorting those that touch the unit terminals instead gives 24.74 and 0.436 dB. On the core of
+commit 044503d, -2.5 ohm in series with both ends of every unit of the RC netlist (a what-if for the
+heads, run as the project's own extraction through ``signoff sim``, steps at ss_hot, auxiliary code held
+at 9) gave 24.51 dB and 0.467 dB against 24.34 and 0.501 dB as extracted, the same 0.17 dB share.
 
 Rails of 2.5 um, 4 um via landings on trunks and rails, and rails widened where they cross a spine in
 metal2 each took 0.03 dB or less off the estimate for 12 to 55 fF more on each output group, and were not
@@ -3699,10 +3703,14 @@ metal2 (-0.80 against -0.87 dB) and worse with it on metal3 (-1.01 dB), on the s
 Magic builds the resistor network outward from the port. The steps bench with the metal3 label gave
 24.31 dB of RC range at ss_hot against 24.37 dB, so the pins stay at the foot of the outer spines.
 
-The review's 0.1 dB cannot be reached through the wiring, and core-wiring-rc stays on signoff/pending. We
-first have to settle whether the nfet model already holds the resistance of the switches' source and drain
-contacts, and whether the extracted head resistance counts the ends twice. If a real resistance is left,
-the low shunts can then be refit on the RC extraction.
+The review's 0.1 dB cannot be reached through the wiring, and core-wiring-rc stays on signoff/pending
+after three recorded attempts. The kit's nfet_01v8 model carries its lightly doped extension (rdsw 66
+ohm um, rdsmod 0) and a diffusion sheet of 1 ohm per square, not its contacts, so the 185 ohm licon cuts
+on the switches' sources and drains are a real resistance that the C-only sign-off does not see. The head
+share, by contrast, sits inside the resistor model's 68.05 ohm of ends and is counted twice. The next
+step is therefore in the switches, not the metal: more contacted width on the low shunts' switches (more
+fingers at a shorter stripe, which costs switch capacitance at the output pole), or the low shunts refit
+with their switch contacts counted.
 
 Grid on the extracted core
 --------------------------
