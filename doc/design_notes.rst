@@ -3675,7 +3675,7 @@ the runs recorded before this attempt:
 The change is 0.03 to 0.04 dB smaller. At ff_hot_lowv the RC range itself did not move (23.65 against
 23.66 dB), and the change is smaller only because the C-only range fell by 0.05 dB with the added
 capacitance. For 0.04 to 0.06 dB of gain at the two corners shortest of it, that is not worth keeping
-ahead of the attenuator's bypass, so the trunks and buses went back to 3 and 0.8 um (commit a8db0b4). The largest RC step error stays at codes 11 to 12 (1.51 dB at ss_hot), where shunt 12
+ahead of the attenuator's bypass, so the trunks and buses went back to 3 and 0.8 um (commit ed1b4a9). The largest RC step error stays at codes 11 to 12 (1.51 dB at ss_hot), where shunt 12
 is a single unit with a 15 um switch.
 
 To see where the change comes from we estimated the steps at DC on the RC netlist (scratch script, not in
