@@ -37,14 +37,20 @@ XM4 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=112 l=14 nf=14 ad=17.4 as=17.4 pd=12
 
 * START-UP
 * While the loop is dead, VP sits near VDD and VN near VSS, so XMSENSE pulls RUN low against the
-* copy current of XMHOLD and XMINJECT feeds VN. Once the loop runs, VP - VN stays below 0.1 V at every
-* corner, RUN rises to VDD and all three devices pass leakage only.
+* copy current of XMHOLD, and XMINJECT lifts KICK, whose XMKICK pulls VP down. The injection goes to VP
+* rather than VN because XM2 alone, held back by the resistor, takes over 10 us to discharge the PMOS
+* gates at ss_cold. Once the loop runs, VP - VN stays below 0.1 V at every corner, RUN rises to VDD,
+* XMRELEASE holds KICK at VSS and the start-up devices pass leakage only.
 * W=5 L=1, off in operation
 XMSENSE RUN VP VN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * W=1 L=1, a copy of XM4 of a few uA
 XMHOLD RUN VP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W=2 L=0.5, off in operation
-XMINJECT VN RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMINJECT KICK RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W=1 L=1, pulls VP down while KICK is high
+XMKICK VP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W=1 L=2, weaker than XMINJECT, on once VN has risen
+XMRELEASE KICK VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SOURCED OUTPUTS
 * gm/ID 7 at L 14, 43 uA, 0.09%
@@ -70,6 +76,7 @@ Cwire_vn VN VSS 5f
 Cwire_vp VP VSS 5f
 Cwire_vm VM VSS 5f
 Cwire_run RUN VSS 2f
+Cwire_kick KICK VSS 2f
 Cwire_ib_bal IB_BAL VSS 40f
 Cwire_ib_dmg IB_DMG VSS 40f
 Cwire_ib_buf IB_BUF VSS 40f
