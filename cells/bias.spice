@@ -47,8 +47,8 @@ XMSENSE RUN VP VN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10
 XMHOLD RUN VP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W=2 L=0.5, off in operation
 XMINJECT KICK RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* W=1 L=1, pulls VP down while KICK is high
-XMKICK VP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W=0.42 L=1, pulls VP down while KICK is high; a stronger kick overshoots and rings longer
+XMKICK VP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * W=1 L=2, weaker than XMINJECT, on once VN has risen
 XMRELEASE KICK VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
