@@ -5,10 +5,10 @@
 * wrong currents for multi-finger devices below 7 um.
 
 * COMMON GATE
-* gm/ID 17 at L 0.18, 1.2 mA, isolated p-well with body at source
+* gm/ID 17 at L 0.18, 1.14 mA, isolated p-well with body at source
 XMCG OUTP GCG RFIN RFIN sky130_fd_pr__nfet_01v8 w=256 l=0.18 nf=40 ad=38.05 as=38.05 pd=274.3 ps=274.3
 * A poly sink at 0.4 V makes less noise current than any transistor that stays saturated there.
-* 333 ohm, RFIN at 0.40 V with 1.2 mA
+* 333 ohm, RFIN at 0.38 V with 1.14 mA
 XRS0 RFIN VSS VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
 XRS1 RFIN VSS VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
 XRS2 RFIN VSS VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
@@ -18,7 +18,7 @@ XRLP0 VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=9.0
 XRLP1 VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=9.0
 
 * COMMON SOURCE
-* gm/ID 12 at L 0.15, 8.0 mA, 69 units of XMB2
+* gm/ID 12 at L 0.15, 7.7 mA, 11.5 times XMB2
 XMCS MID GCS VSS VSS sky130_fd_pr__nfet_01v8 w=552 l=0.15 nf=138 ad=80.62 as=80.62 pd=596.3 ps=596.3
 * gm/ID 14 at L 0.15, 1.5 times the input device
 XMCC OUTN GCC MID VSS sky130_fd_pr__nfet_01v8 w=828 l=0.15 nf=207 ad=120.64 as=120.64 pd=892.3 ps=892.3
@@ -38,36 +38,45 @@ XRLN6 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.2
 XCP OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * BIAS INPUT
-* gm/ID 12 at L 0.5, 50 uA
-XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-* gm/ID 12 at L 0.5, 104 uA
-XMN2 PBIAS IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
-* gm/ID 13 at L 1, 104 uA
-XMP1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=40 ad=47.56 as=47.56 pd=339.9 ps=339.9
-* gm/ID 13 at L 1, 114 uA
-XMP2 GBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=40 ad=47.56 as=47.56 pd=339.9 ps=339.9
-* gm/ID 13 at L 1, 59 uA
-XMP3 GREP PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=1 nf=22 ad=26.68 as=26.68 pd=190.7 ps=190.7
+* Mirrors that carry bias alone are matched by area at the W/L they had at short L, which keeps their
+* current and gm/ID. Sigma over mean is that of 30 samples at ss_cold.
+* gm/ID 12 at L 5, 50 uA, 400 um2
+XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=5 nf=20 ad=12.18 as=12.18 pd=90.09 ps=90.09
+* gm/ID 12 at L 5, 102 uA, 800 um2, 0.38% against XMB
+XMN2 PBIAS IB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=5 nf=40 ad=23.78 as=23.78 pd=175.9 ps=175.9
+* pfet_01v8 for its matching constant, about half that of the lvt device. W/L 300 keeps PBIAS at 0.42 V
+* at ss_cold, which leaves XMN2 0.32 V above saturation.
+* gm/ID 14 at L 2.4, 102 uA, 1730 um2
+XMP1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=720 l=2.4 nf=90 ad=105.6 as=105.6 pd=754.4 ps=754.4
+* gm/ID 14 at L 2.4, 654 uA, 0.29% against XMP1
+XMP2 GBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4624 l=2.4 nf=578 ad=671.6 as=671.6 pd=4800 ps=4800
+* gm/ID 14 at L 2.4, 112 uA, 0.41% against XMP1
+XMP3 GREP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=792 l=2.4 nf=99 ad=116 as=116 pd=829 ps=829
 
 * COMMON SOURCE BIAS
 * The cascode gate comes from the replica node, so XMCS keeps about the RFIN level across its drain
 * at every corner. XMBC holds XMB2 at the same drain voltage, so the copy does not move with VDD.
-* gm/ID 12 at L 0.15, 114 uA
-XMB2 BMID GBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-* gm/ID 14 at L 0.15, 114 uA
-XMBC GBIAS GCC BMID VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* gm/ID 12 at L 0.15, 654 uA, 7.2 um2 for 2.5% against XMCS, which is 11.5 times as wide
+XMB2 BMID GBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=7.54 as=7.54 pd=55.77 ps=55.77
+* gm/ID 14 at L 0.15, 654 uA, the density of XMCC
+XMBC GBIAS GCC BMID VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=18 ad=11.02 as=11.02 pd=81.51 ps=81.51
 XRB GBIAS GCS VSS sky130_fd_pr__res_high_po w=0.69 l=40
 XRC GREP GCC VSS sky130_fd_pr__res_high_po w=0.69 l=40
 XCCAS GCC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * COMMON GATE REPLICA
-* gm/ID 17 at L 0.18, 59 uA, one twentieth of the common-gate device and its sink
-XMREP GREP GREP SREP SREP sky130_fd_pr__nfet_01v8 w=12.8 l=0.18 nf=2 ad=2.784 as=2.784 pd=20.07 ps=20.07
-XRR0 SREP SREP1 VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
-XRR1 SREP1 SREP2 VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
-XRR2 SREP2 SREP3 VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
-XRR3 SREP3 SREP4 VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
-XRR4 SREP4 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
+* gm/ID 17 at L 0.18, 112 uA, 0.8% against XMCG, one tenth of the common-gate device and its sink
+XMREP GREP GREP SREP SREP sky130_fd_pr__nfet_01v8 w=25.6 l=0.18 nf=4 ad=4.64 as=4.64 pd=33.45 ps=33.45
+XRR0a SREP SREP1 VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
+XRR0b SREP SREP1 VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
+XRR1a SREP1 SREP2 VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
+XRR1b SREP1 SREP2 VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
+XRR2a SREP2 SREP3 VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
+XRR2b SREP2 SREP3 VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
+XRR3a SREP3 SREP4 VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
+XRR3b SREP3 SREP4 VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
+XRR4a SREP4 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
+XRR4b SREP4 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=10.43
 XRG GREP GCG VSS sky130_fd_pr__res_high_po w=0.69 l=40
 XCG GCG VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
