@@ -58,8 +58,9 @@ let margin_cs = @m.xdut.xmcs.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmcs.msky13
 let margin_cascode = @m.xdut.xmcc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmcc.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_cs_bias = @m.xdut.xmb2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmb2.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_bias_cascode = @m.xdut.xmbc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmbc.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_replica_source = @m.xdut.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let margin_cs_bias_source = @m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin_replica_source = @m.xdut.xmp3.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmp3.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_cs_bias_source = @m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_pmos_mirror = @m.xdut.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
 echo "vmargin_cg = $&margin_cg"
 echo "vmargin_cs = $&margin_cs"
 echo "vmargin_cascode = $&margin_cascode"
@@ -67,6 +68,7 @@ echo "vmargin_cs_bias = $&margin_cs_bias"
 echo "vmargin_bias_cascode = $&margin_bias_cascode"
 echo "vmargin_replica_source = $&margin_replica_source"
 echo "vmargin_cs_bias_source = $&margin_cs_bias_source"
+echo "vmargin_pmos_mirror = $&margin_pmos_mirror"
 
 * GM/ID OF THE SIGNAL DEVICES
 let gmid_cg = @m.xdut.xmcg.msky130_fd_pr__nfet_01v8[gm] / @m.xdut.xmcg.msky130_fd_pr__nfet_01v8[id]
