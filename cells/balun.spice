@@ -18,7 +18,7 @@ XRLP0 VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=9.0
 XRLP1 VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=9.0
 
 * COMMON SOURCE
-* gm/ID 12 at L 0.15, 7.7 mA, 11.5 times XMB2
+* gm/ID 12 at L 0.15, 8.1 mA, 11.5 times XMB2
 XMCS MID GCS VSS VSS sky130_fd_pr__nfet_01v8 w=552 l=0.15 nf=138 ad=80.62 as=80.62 pd=596.3 ps=596.3
 * gm/ID 14 at L 0.15, 1.5 times the input device
 XMCC OUTN GCC MID VSS sky130_fd_pr__nfet_01v8 w=828 l=0.15 nf=207 ad=120.64 as=120.64 pd=892.3 ps=892.3
@@ -48,17 +48,20 @@ XMN2 PBIAS IB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=5 nf=40 ad=23.78 as=23.78 
 * at ss_cold, which leaves XMN2 0.32 V above saturation.
 * gm/ID 14 at L 2.4, 102 uA, 1730 um2
 XMP1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=720 l=2.4 nf=90 ad=105.6 as=105.6 pd=754.4 ps=754.4
-* gm/ID 14 at L 2.4, 654 uA, 0.29% against XMP1
-XMP2 GBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4624 l=2.4 nf=578 ad=671.6 as=671.6 pd=4800 ps=4800
+* The long mirror lost the few percent that the lvt one gained from channel-length modulation at the
+* fast and hot corners. XMP2 is 6% wider than the copy ratio to give it back, because NF at ff_hot_lowv
+* needs it, so XMCS runs 6% higher than before at ss_cold.
+* gm/ID 14 at L 2.4, 693 uA, 0.29% against XMP1
+XMP2 GBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4904 l=2.4 nf=613 ad=712.2 as=712.2 pd=5090 ps=5090
 * gm/ID 14 at L 2.4, 112 uA, 0.41% against XMP1
 XMP3 GREP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=792 l=2.4 nf=99 ad=116 as=116 pd=829 ps=829
 
 * COMMON SOURCE BIAS
 * The cascode gate comes from the replica node, so XMCS keeps about the RFIN level across its drain
 * at every corner. XMBC holds XMB2 at the same drain voltage, so the copy does not move with VDD.
-* gm/ID 12 at L 0.15, 654 uA, 7.2 um2 for 2.5% against XMCS, which is 11.5 times as wide
+* gm/ID 12 at L 0.15, 693 uA, 7.2 um2 for 2.5% against XMCS, which is 11.5 times as wide
 XMB2 BMID GBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=7.54 as=7.54 pd=55.77 ps=55.77
-* gm/ID 14 at L 0.15, 654 uA, the density of XMCC
+* gm/ID 14 at L 0.15, 693 uA, the density of XMCC
 XMBC GBIAS GCC BMID VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=18 ad=11.02 as=11.02 pd=81.51 ps=81.51
 XRB GBIAS GCS VSS sky130_fd_pr__res_high_po w=0.69 l=40
 XRC GREP GCC VSS sky130_fd_pr__res_high_po w=0.69 l=40
