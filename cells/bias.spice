@@ -43,7 +43,7 @@ XM4 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=112 l=14 nf=14 ad=17.4 as=17.4 pd=12
 * XMRELEASE holds KICK at VSS and the start-up devices pass leakage only.
 * W=5 L=1, off in operation
 XMSENSE RUN VP VN VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* W=1 L=1, a copy of XM4 of a few uA
+* W=1 L=1, holds RUN at VDD once VP has come down
 XMHOLD RUN VP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W=2 L=0.5, off in operation
 XMINJECT KICK RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
