@@ -2,7 +2,7 @@ Matching of the bias cell and the auxiliary DAC
 ===============================================
 
 The bias cell keeps its beta multiplier (XM1 against eight units of it in XM2, over a res_high_po) and
-its currents at every corner, and every line now carries less than 0.5% of threshold and resistor
+its currents at tt, and every line now carries less than 0.5% of threshold and resistor
 mismatch at ss_cold. The auxiliary replica is four times wider, so the auxiliary current at the trimmed
 code spreads by less than a third of an LSB. Every figure below is from the whole amplifier with the
 bias cell, the DMGTR core being the C-only extraction of the drawn cell (``make core``,
@@ -39,7 +39,8 @@ What changed
   them down at ss_cold (startup 23.5 us). The injector now lifts a kick node, and a 0.42/1 NMOS on it
   pulls VP down. A stronger kick overshoots and leaves the 5 ns trapezoidal run of the startup deck
   ringing on IB_BAL by about 1%, so the row never settles. The planted fault still opens the injector's
-  drain and still fails startup at every corner.
+  drain and still fails startup at every corner (40 us, the run's bound, at 4665b43 with the patch
+  applied).
 - The auxiliary replica XMREP goes from 32/0.25 to 128/0.25 (two fifths of one auxiliary device, same
   finger). The DAC units, their switches and the cascode XMCAS are four times wider, so VAUX and the
   held replica drain are unchanged at every code (within 1 mV at code 8 in ``make dc``). IB_DAC stays
