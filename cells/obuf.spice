@@ -2,8 +2,8 @@
 * Junction areas take ad = as = 0.29*W*(nf+1)/(2*nf) um2 and pd = ps = 2*ad/0.29 + 0.58*(nf+1)/2 um.
 
 * MIRROR
-* gm/ID 12 at L=0.25, 250 uA. Its 25 um2 holds each source's copy to 1.4% at ss_cold.
-XMDIODE IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=20 ad=15.23 as=15.23 pd=111.1 ps=111.1
+* gm/ID 12 at L=0.25, 600 uA. At gm/ID 16 at ss_cold its 60 um2 holds each source's copy to 1.4%.
+XMDIODE IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=48 ad=35.52 as=35.52 pd=259.2 ps=259.2
 XCDECOUPLE IB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * CURRENT SOURCES
