@@ -51,8 +51,14 @@ XMP1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=720 l=2.4 nf=90 ad=105.6 as=1
 * The long mirror lost the few percent that the lvt one gained from channel-length modulation at the
 * fast and hot corners. XMP2 is 6% wider than the copy ratio to give it back, because NF at ff_hot_lowv
 * needs it, so XMCS runs 6% higher than before at ss_cold.
-* gm/ID 14 at L 2.4, 693 uA, 0.29% against XMP1
-XMP2 GBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4904 l=2.4 nf=613 ad=712.2 as=712.2 pd=5090 ps=5090
+* gm/ID 14 at L 2.4, 692 uA, 0.29% against XMP1
+* Six parts of 816 um, because plain ngspice bins on total width and the kit has no bin above 1010 um.
+XMP2a GBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=816 l=2.4 nf=102 ad=119.5 as=119.5 pd=853.9 ps=853.9
+XMP2b GBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=816 l=2.4 nf=102 ad=119.5 as=119.5 pd=853.9 ps=853.9
+XMP2c GBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=816 l=2.4 nf=102 ad=119.5 as=119.5 pd=853.9 ps=853.9
+XMP2d GBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=816 l=2.4 nf=102 ad=119.5 as=119.5 pd=853.9 ps=853.9
+XMP2e GBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=816 l=2.4 nf=102 ad=119.5 as=119.5 pd=853.9 ps=853.9
+XMP2f GBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=816 l=2.4 nf=102 ad=119.5 as=119.5 pd=853.9 ps=853.9
 * gm/ID 14 at L 2.4, 112 uA, 0.41% against XMP1
 XMP3 GREP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=792 l=2.4 nf=99 ad=116 as=116 pd=829 ps=829
 

@@ -59,7 +59,7 @@ let margin_cascode = @m.xdut.xmcc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmcc.m
 let margin_cs_bias = @m.xdut.xmb2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmb2.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_bias_cascode = @m.xdut.xmbc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmbc.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_replica_source = @m.xdut.xmp3.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmp3.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_cs_bias_source = @m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_cs_bias_source = @m.xdut.xmp2a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmp2a.msky130_fd_pr__pfet_01v8[vdsat]
 let margin_pmos_mirror = @m.xdut.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
 echo "vmargin_cg = $&margin_cg"
 echo "vmargin_cs = $&margin_cs"
