@@ -3719,6 +3719,562 @@ Grid on the extracted core
 in the Crossings section above and in runs/crossings. Every point meets every row of the specification,
 so no point needs a new row or corner. The points that miss a budget are listed there.
 
+Matching of the bias distribution
+=================================
+
+The chain met every row at the five corners and over the grid on the extracted core, but the mismatch
+set at ss_cold (twotone bench, 10 fixed seeds, extracted core, commit 57df9d1) spread the tone gain
+from 15.37 to 17.53 dB (sigma 0.61 dB) and IIP3 from -10.02 to -8.48 dBm (sigma 0.45 dB), against
+16.76 dB and -9.04 dBm without mismatch. Sample 2 missed iip3_mismatch, which now runs the set at tt and
+at ss_cold, and sample 1 missed 16 dB of gain. The RF devices average over hundreds of um and were not the
+cause. The spread came from every level of the bias distribution, from the bias cell's lines to the twins
+that the RF devices copy.
+
+Bias bench
+----------
+
+``benches/bias.py`` runs the whole amplifier with the bias cell at code 13 and the trimmed auxiliary
+code, and reads every current from the end of a 300 ns transient, because a failed operating point would
+silently become a transient one. A meter in each IB line at the block that takes it gives the four lines.
+The RF currents are found in the netlist by their nets, so the bench reads the C-only extraction of the
+drawn core as well as the schematics: XMN2 (gate IB into PBIAS), the PBIAS mirror into the CS reference
+and the CG replica, XMCS, XMCG, the DMGTR tail, each follower's source and each auxiliary device. A second
+run with mismatch off gives the auxiliary current's nominal value, so the bench prints the auxiliary
+current in LSBs of its trimmed code (the nominal current over the code). The rows of the configuration
+hold each current's sigma over mean over 30 fixed seeds at ss_cold, and the auxiliary current's sigma
+at tt and ss_cold. The trace reading and the LSB arithmetic have their own tests (tests/test_currents.py).
+
+.. list-table:: Bias distribution at ss_cold, 30 samples (bias bench, DMGTR core extracted, schematic blocks)
+   :header-rows: 1
+   :widths: 34 14 14 14
+
+   * - Current (sigma over mean)
+     - Before, 57df9d1
+     - After, 0d6d289
+     - Budget
+   * - IB_BAL line
+     - 3.43%
+     - 0.37%
+     - 0.5%
+   * - IB_DMG line
+     - 4.67%
+     - 0.40%
+     - 0.5%
+   * - IB_BUF line
+     - 4.73%
+     - 0.40%
+     - 0.5%
+   * - IB_DAC line
+     - 3.62%
+     - 0.37%
+     - 0.5%
+   * - balun XMB to XMN2
+     - 4.08%
+     - 0.32%
+     - 0.5%
+   * - balun PBIAS mirror into the CS reference
+     - 1.54%
+     - 0.31%
+     - 0.5%
+   * - balun PBIAS mirror into the CG replica
+     - 1.92%
+     - 0.40%
+     - 0.5%
+   * - XMCS
+     - 6.67%
+     - 2.43%
+     - 3%
+   * - XMCG
+     - 4.26%
+     - 1.05%
+     - 1.5%
+   * - DMGTR tail
+     - 6.30%
+     - 1.21%
+     - 1.5%
+   * - OUTP follower source
+     - 5.60%
+     - 1.45%
+     - 1.5%
+   * - OUTN follower source
+     - 5.31%
+     - 1.63%
+     - 1.5%
+   * - auxiliary current, OUTP (LSB, sigma)
+     - 0.557 (code 9)
+     - 0.183 (code 11)
+     - 0.333
+   * - auxiliary current, OUTN (LSB, sigma)
+     - 0.534 (code 9)
+     - 0.196 (code 11)
+     - 0.333
+
+Every row of the set is met except the OUTN follower's source, 1.63% against 1.5% (the OUTP source
+gives 1.45%). The subsections below give each block's changes and the runs behind them.
+
+Tail and followers
+------------------
+
+The DMGTR tail copied a 10/0.25 diode 160 times, and each follower's source a 20/0.25 diode 37 times.
+Both diodes are twins of RF devices, so they keep their device's L and current density and their area
+costs current. At ss_cold the stages took 4.2% (tail) and 3.0% (followers) beside their IB lines.
+
+- The tail reference XMB is 90/0.25 at 450 uA at tt (22.5 um2), split between the two tail rows of the
+  drawn core at the middle of each. It leaves the tail's copy about 1.4% at ss_cold. DRC and LVS of the
+  core pass (``signoff run signoff/dmgtr.toml --only drc,lvs``, commit 000c8a8), and the cell's area
+  stays 70,120 um2.
+- The follower reference XMDIODE went to 100/0.25 at 250 uA first, which left each source at 1.8 to
+  2.0%: at ss_cold the pfet runs at gm/ID 16, so 1.2 mV of threshold difference is 2%. It is now
+  240/0.25 at 600 uA (60 um2). The sources then give 1.45% and 1.63%, and the rest of their spread comes
+  through their output conductance at L 0.25 from the output level, which the DMGTR stage and the
+  follower's own threshold set. A further doubling would cost 1.1 mW, which the power row does not leave,
+  so source_n_match stays on signoff/pending after these two attempts.
+- The bias cell sinks both lines, 390 uA on IB_DMG and 516 uA on IB_BUF at tt (XMDMG 270/10, XMBUF
+  360/10).
+
+The two references cost 0.88 mA at tt between them. Power at tt went from 38.6 mW to 40.88 mW with every
+change of this section (power bench, commit 4288a00 with the bias cell and balun of their branches).
+
+Chain over the mismatch set
+---------------------------
+
+.. list-table:: Twotone bench over the fixed-seed mismatch set (10 samples, DMGTR core extracted)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - ss_cold, before (57df9d1)
+     - ss_cold, after (0d6d289)
+     - Budget or row
+   * - tone gain, lowest sample
+     - 15.37 dB
+     - 16.63 dB
+     - 16 dB (gain_mismatch)
+   * - tone gain, sigma
+     - 0.61 dB
+     - 0.087 dB
+     - 0.2 dB
+   * - IIP3, lowest sample
+     - -10.02 dBm
+     - -9.79 dBm
+     - -10 dBm (iip3_mismatch), -9.5 dBm budget
+   * - IIP3, sigma
+     - 0.45 dB
+     - 0.18 dB
+     -
+   * - IIP3 and tone gain without mismatch
+     - -9.04 dBm, 16.76 dB
+     - -9.50 dBm, 16.78 dB
+     -
+
+The spread is a quarter of what it was, and every sample meets both rows. IIP3 at ss_cold without
+mismatch lost 0.46 dB on the way. About 0.25 dB is the balun's, whose CS device now carries 5% more at
+ss_cold to keep NF at ff_hot_lowv under its row, and the rest follows the trimmed code, which moved from
+9 to 11 at the slow process with the new DAC and bias cell. The worst sample therefore misses the
+architecture's -9.5 dBm budget by 0.29 dB, while it holds the locked -10 dBm.
+
+Trim budget
+-----------
+
+The trim's 40 s of CPU passed on one machine and failed on another (59 to 72 s), so its verdict followed
+the machine rather than the design (M2). Its budget is now its count of accepted time points, 22,632 at
+tt (tests/test_trim.py), and the CPU-seconds test is gone. The trim still logs its CPU time.
+
+Matching of the bias cell and the auxiliary DAC
+-----------------------------------------------
+
+The bias cell keeps its beta multiplier (XM1 against eight units of it in XM2, over a res_high_po) and
+its currents at tt, and every line now carries less than 0.5% of threshold and resistor
+mismatch at ss_cold. The auxiliary replica is four times wider, so the auxiliary current at the trimmed
+code spreads by less than a third of an LSB. Every figure below is from the whole amplifier with the
+bias cell, the DMGTR core being the C-only extraction of the drawn cell (``make core``,
+``make extracted``) and every other block its schematic.
+
+Where the spread came from
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We took each device's share from its gate offset sensitivity (a 1 mV source in series with the gate,
+at ss_cold) times its threshold sigma from the kit's matching constants (3.4 mV um for nfet_01v8,
+5.9 mV um for pfet_01v8, per device). The line currents follow the resistor drop of about 70 mV, so a
+threshold error of XM1 or XM2 moves every line by about 14% per volt. That is as much as a mirror at
+gm/ID 14. The old cell had three shares above 2.5% on the sunk lines:
+
+- XM1 (16 um2), counted twice because its gate also drove XMDMG and XMBUF (32/V, 2.8%)
+- XM3 and XM4 (36 um2 each, gm/ID 16 at ss_cold), 2.6% each
+- the resistor, whose body and single head gave about 0.5%
+
+A Monte Carlo of the cell alone (200 seeds, block input diodes as loads) gave 3.5% and 4.9%, close
+to the bench.
+
+What changed
+~~~~~~~~~~~~
+
+- XM1 and XM2 go from L 1 to L 6 at the same W/L (96/6 and 768/6). The resistor is a 4 by 4 array of
+  the old unit, so the head's share of the resistance stays that of one unit. The unit is 13.8 um long
+  instead of 14.3, which takes back the 4% that the longer core lost at tt.
+- XM3, XM4, XMBAL and XMDAC go to L 14 at W/L 8 (gm/ID 8.5 at ss_cold instead of 16). This is as low as
+  the headroom allows: VP sits 0.24 V above VSS at ss_cold and XM2 keeps 0.18 V across it.
+- The sinks no longer mirror XM1. XMCOPY (a copy of XMBAL) feeds the diode XMREF at gm/ID 5.5 and
+  L 10, and XMDMG and XMBUF mirror it. XMREF is 1.3% narrower than 30 um, which put the sunk lines back at their
+  old values at tt (XMBUF was then 150/10; it is now 360/10 for the larger follower reference). IB_DMG's 0.46 V at ss_cold leaves XMDMG 0.24 V above vdsat.
+- The gates on VP add up to about 100 pF, and XM2 alone, held back by the resistor, took 14 us to pull
+  them down at ss_cold (startup 23.5 us). The injector now lifts a kick node, and a 0.42/1 NMOS on it
+  pulls VP down. A stronger kick overshoots and leaves the 5 ns trapezoidal run of the startup deck
+  ringing on IB_BAL by about 1%, so the row never settles. The planted fault still opens the injector's
+  drain and still fails startup at every corner (40 us, the run's bound, at 4665b43 with the patch
+  applied).
+- The auxiliary replica XMREP goes from 32/0.25 to 128/0.25 (two fifths of one auxiliary device, same
+  finger). The DAC units, their switches and the cascode XMCAS are four times wider, so VAUX and the
+  held replica drain are unchanged at every code (within 1 mV at code 8 in ``make dc``). IB_DAC stays
+  at its former value.
+
+Results
+~~~~~~~
+
+The before column is commit 000c8a8, the after column commit 6b50e3d. Both come
+from ``signoff sim signoff/codgm3.toml bias --corner ss_cold -j 2`` (30 samples). Sigma over mean for
+the lines, sigma in LSBs of the trimmed code for the auxiliary current. The gm/ID is at tt and the cost
+is the added current at tt.
+
+.. list-table:: Bias distribution at ss_cold, 30 samples (bias bench, DMGTR core extracted)
+   :header-rows: 1
+   :widths: 18 11 11 22 24 14
+
+   * - Current
+     - Before
+     - After
+     - gm/ID at tt, after (before)
+     - Gate area, after (before)
+     - Cost at tt
+   * - IB_BAL
+     - 3.43%
+     - 0.373%
+     - core 16 and 23 (15, 22), PMOS 7 (12)
+     - core 5184, PMOS pair 3136, XMBAL 3136 um2 (144, 72, 72)
+     - none
+   * - IB_DAC
+     - 3.62%
+     - 0.375%
+     - as IB_BAL
+     - XMDAC 3136 um2 (72)
+     - none
+   * - IB_DMG
+     - 4.71%
+     - 0.404%
+     - XMREF and XMDMG 5.5 (XM1 and XMDMG 15)
+     - XMCOPY 3136, XMREF 296, XMDMG 2700 um2 (288)
+     - 43 uA in XMCOPY, shared with IB_BUF
+   * - IB_BUF
+     - 4.73%
+     - 0.401%
+     - XMREF and XMBUF 5.5 (15)
+     - XMBUF 1500 um2 (160)
+     - as IB_DMG
+   * - auxiliary current, OUTP and OUTN
+     - 0.590, 0.600 LSB (code 10)
+     - 0.272, 0.230 LSB (code 11)
+     - replica 22 at code 8
+     - XMREP 32 um2 (8), DAC units 1984 um2 (496)
+     - LSB 6.25 instead of 1.56 uA, 0.12 mA more at code 31
+
+The bias cell's gate area goes from 808 to 22,200 um2 and its resistor from 20 to 311 um2. The DMGTR
+tail's own row improves with it, from 4.58% to 1.39% (met), while each follower's source stayed at
+1.8% against 1.5% until its reference was widened again (see Tail and followers).
+
+A Monte Carlo of the new cell alone over 300 seeds gives 0.38% on the sourced and 0.42% on the sunk
+lines. The largest shares are XM4 (0.21%), XM1 (0.19%), the resistor (0.13%) and XMREF (0.14% on the
+sunk lines), so a further halving would need about four times the core and PMOS area.
+
+.. list-table:: Other rows (DMGTR core extracted)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - Before
+     - After
+     - Run
+   * - startup settle_us, worst of five corners
+     - 0.38 us (ss_cold, README)
+     - 5.67 us (ss_hot); tt 2.98, ff_cold 3.22, ss_cold 3.47, ff_hot_lowv 4.91
+     - startup, five corners, b89a7dd
+   * - power at tt, code 13, auxiliary code 31
+     - 39.73 mW (000c8a8)
+     - 39.28 mW
+     - power --corner tt, 4665b43
+   * - improvement_db and aux_code at tt
+     - 11.36 dB, code 6 (README)
+     - 12.37 dB, code 7
+     - dmgtr --corner tt, 4665b43
+   * - improvement_db and aux_code at ss_cold
+     - 6.11 dB (crossings)
+     - 6.21 dB, code 11
+     - dmgtr --corner ss_cold, 4665b43
+   * - improvement_db and aux_code at ff_cold and ff_hot_lowv
+     - not run
+     - 10.19 and 13.07 dB, code 5
+     - dmgtr --corner ff_cold,ff_hot_lowv, 6b50e3d
+   * - window_codes at tt
+     - 10 (README, 2f4f353)
+     - 27
+     - trim --corner tt, 4665b43
+   * - auxiliary current at tt (bias bench, 30 samples)
+     - not run
+     - 0.142 and 0.121 LSB (code 7)
+     - bias --corner tt, 6b50e3d
+
+Power is taken from the transient at code 31, where the auxiliary pair and VAUX are exactly those of
+the old DAC (the units scale by whole fingers). The DAC adds 0.15 mA at code 31 and XMCOPY 43 uA. The
+transient nevertheless reads 0.45 mW less than at 000c8a8, and we have not yet found which block gives
+it back. The DC table's whole amplifier draws 0.17 mA more at tt, as expected.
+
+Levels and corners
+~~~~~~~~~~~~~~~~~~
+
+``make dc`` (commit 6b50e3d) now loads each line with its block's own input diode, as the blocks hold
+them, and prints the saturation margin (VDS less vdsat) of the output devices. The smallest margins are
+at ss_cold and ff_hot_lowv:
+
+.. list-table:: Saturation margins in the bias cell (make dc)
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - Device
+     - tt
+     - ss_cold
+     - ff_hot_lowv
+   * - XM2
+     - 0.32 V
+     - 0.14 V
+     - 0.12 V
+   * - XMBAL
+     - 0.78 V
+     - 0.64 V
+     - 0.52 V
+   * - XMCOPY
+     - 0.64 V
+     - 0.57 V
+     - 0.29 V
+   * - XMDMG
+     - 0.41 V
+     - 0.24 V
+     - 0.20 V
+   * - XMBUF
+     - 0.48 V
+     - 0.29 V
+     - 0.28 V
+
+The longer core moves the lines against the old cell by up to 3.4% at the corners, although tt is
+kept. With both cells in the deck's former fixture, IB_BAL is 0.3% higher at tt (49.64 against
+49.47 uA), 2% higher at ss_hot, 1.7% lower at ff_cold, 1.2% lower at ss_cold and 3.4% higher at
+ff_hot_lowv, where the whole amplifier draws 3.3% more. The trimmed code follows the process at 27 C and stays inside 4 to 27 (7 at tt, 11 for ss
+and 5 for ff). The RF rows other than those in the table above (ac, noise, twotone, steps, stability and the
+mismatch set of iip3_mismatch) were not rerun with the new cells.
+
+Matching of the balun's bias
+----------------------------
+
+The balun takes IB_BAL from the bias cell into the diode XMB. XMN2 copies it into the PMOS diode XMP1,
+and the PBIAS line feeds two copies: XMP2 into the CS reference XMB2 (with its cascode XMBC), and XMP3
+into the CG replica XMREP and its resistor chain. XMCS copies XMB2, and XMCG copies the replica through
+the ratio of its sink to the chain. We sized each stage against its share of the mismatch budget, in two
+ways:
+
+- A mirror that carries bias alone gets its area at the W/L it had at short L. This costs no current
+  and keeps its gm/ID. XMB and XMN2 go from L 0.5 to L 5, and the PBIAS mirror goes from
+  pfet_01v8_lvt at L 1 to pfet_01v8 at L 2.4, whose matching constant is 5.9 mV um against 10.9.
+- A twin of an RF device keeps that device's L and current density, so that it tracks it over process and
+  temperature, and its area costs current. XMB2 goes from 8 to 48 um at L 0.15 (1.2 to 7.2 um2), and
+  the replica from 12.8 to 25.6 um at L 0.18, one tenth of XMCG, with its chain halved to two
+  parallel strings of the sink's own unit.
+
+Every copy is one device of the total width, or separate instances, so each draws its own mismatch.
+XMP2 is six instances of 816 um, because plain ngspice (``make dc``) bins on total width and the kit has
+no bin above 1010 um.
+
+Spread at ss_cold
+~~~~~~~~~~~~~~~~~
+
+Each sigma is over the 30 fixed-seed samples of the bias bench at ss_cold, DMGTR core extracted. The
+kit's mismatch acts on the threshold alone, so a stage's spread is its gm/ID times the threshold
+difference of its two devices. The gm/ID figures are from the operating point of the bench's own deck
+at ss_cold with mismatch off.
+
+.. list-table:: Spread of the balun's currents at ss_cold (sigma over mean, 30 samples)
+   :header-rows: 1
+   :widths: 28 9 9 9 27 18
+
+   * - Stage or current
+     - Before
+     - After
+     - Budget
+     - gm/ID at ss_cold, gate areas
+     - Current at tt, before and after
+   * - XMN2 over IB_BAL (XMB to XMN2)
+     - 4.08%
+     - 0.38%
+     - 0.5%
+     - 15 then 16, 4 and 8 um2 then 400 and 800 um2
+     - XMN2 104 uA, then 99 uA
+   * - XMP2 over XMN2 (PBIAS into XMB2)
+     - 1.54%
+     - 0.33%
+     - 0.5%
+     - 17 (lvt) then 19, 320 and 320 um2 then 1730 and 11750 um2
+     - 114 uA, then 676 uA
+   * - XMP3 over XMN2 (PBIAS into the replica)
+     - 1.92%
+     - 0.34%
+     - 0.5%
+     - 17 (lvt) then 19, 320 and 176 um2 then 1730 and 1900 um2
+     - 59 uA, then 109 uA
+   * - XMCS over XMP2 (the twin with its cascodes)
+     - 6.22%
+     - 2.70%
+     - 2.87%
+     - 16, XMB2 1.2 um2 then 7.2 um2, XMCS 83 um2
+     - XMB2 as XMP2
+   * - XMCG over XMP3 (the replica with its chain)
+     - 1.13%
+     - 0.71%
+     - 1.22%
+     - 21, XMREP 2.3 um2 then 4.6 um2, XMCG 46 um2
+     - XMREP as XMP3
+   * - XMCS over IB_BAL
+     - 6.76%
+     - 2.84%
+     -
+     -
+     -
+   * - XMCG over IB_BAL
+     - 4.15%
+     - 0.79%
+     -
+     -
+     -
+   * - XMCS (row xmcs_match)
+     - 6.67%
+     - 3.22%
+     - 3%
+     -
+     - 8.02 mA, then 7.96 mA
+   * - XMCG (row xmcg_match)
+     - 4.26%
+     - 3.09%
+     - 1.5%
+     -
+     - 1.20 mA, then 1.11 mA
+   * - IB_BAL line (bias cell)
+     - 3.43%
+     - 3.43%
+     - 0.5%
+     -
+     -
+
+The shares of the two twins are what is left of the XMCS and XMCG budgets when IB_BAL and each of the
+two mirror stages take 0.5%. XMCS and XMCG miss their rows only because IB_BAL still spreads 3.43%.
+With the line at its own 0.5%, the balun's share gives XMCS about 2.9% and XMCG about 0.9%, so XMCS
+meets its 3% with little margin.
+
+The review estimated about 14 um2 for the CS twin. The measured 6.22% of the 1.2 um2 twin scales to
+about 2.5% at 7.2 um2, and we took that size because its current is the whole price of this stage. The
+30-sample figure moves with the draw: with XMP2 as a single device, the same seeds gave 2.45% for the
+twin and 2.48% for XMCS over IB_BAL, and splitting XMP2 drew new numbers for every device netlisted
+after it. A twin of 56 um (one seventh more area) would bring the expected figure to about 2.3% for
+about 0.2 mW more.
+
+Cost in current and power
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The currents at tt come from ``make dc``. The power bench gives the total, 39.73 mW before and 40.73 mW
+after (+1.00 mW).
+
+==========================================  ==================
+Change                                      Balun supply at tt
+==========================================  ==================
+XMB2 and XMP2, the twin six times wider     +562 uA
+XMREP and XMP3, the replica twice as wide   +50 uA
+XMN2 at L 5                                 -5 uA
+XMCS                                        -56 uA
+XMCG                                        -83 uA
+Whole balun                                 +468 uA
+==========================================  ==================
+
+The lvt mirror at L 1 copied 8 to 13% high at tt and at the fast corners, and 1% high at ss_cold,
+because channel-length modulation acted on the drain voltage difference between its diode and its
+copies. The pfet_01v8 mirror at L 2.4 copies within 0.5% at every corner. At the plain copy ratio
+XMCS fell 4% and XMCG 6% at ff_hot_lowv, and NF there rose from 5.94 to 6.00 dB, over its row (noise
+bench at commit 04b615c). XMP2 is therefore 6% wider than the copy ratio. This brings NF at
+ff_hot_lowv back to 5.94 dB and XMCS at tt back to within 1%, but runs XMCS 5% higher than before at
+ss_cold. XMCG is within 0.2% of its old current at ss_cold and 6 to 7% lower at tt and ff_hot_lowv.
+
+DC levels and headroom
+~~~~~~~~~~~~~~~~~~~~~~
+
+From ``make dc`` (balun deck, IB from the bias cell, schematic). PBIAS is the drain of XMN2, and each
+margin is the device's drain-source voltage less its saturation voltage. Every device of the balun
+stays saturated at every corner.
+
+======================================  ===========  ===========  ===========  ===========
+Node or margin (V)                      ss_cold      ss_cold      ff_hot_lowv  ff_hot_lowv
+                                        before       after        before       after
+======================================  ===========  ===========  ===========  ===========
+PBIAS                                   0.896        0.422        1.252        0.628
+XMN2 margin                             0.800        0.319        1.059        0.418
+XMP2 margin                             0.698        0.695        0.688        0.718
+XMP3 margin                             0.483        0.484        0.301        0.373
+XMB2 margin                             0.144        0.139        0.242        0.210
+XMBC margin                             0.560        0.565        0.281        0.318
+XMCS margin                             0.158        0.153        0.265        0.231
+XMCC margin                             0.970        0.953        0.543        0.570
+XMCG margin                             1.032        1.031        0.635        0.694
+RFIN                                    0.287        0.288        0.474        0.444
+OUTP                                    1.368        1.368        1.206        1.232
+OUTN                                    1.265        1.246        1.041        1.036
+======================================  ===========  ===========  ===========  ===========
+
+The pfet_01v8 mirror needs more gate drive, so PBIAS falls by 0.47 V at ss_cold. W/L 300 is the
+lowest that keeps it at 0.42 V there. RFIN and OUTP stay within 1 mV at ss_cold, and OUTN falls by
+19 mV because XMCS carries 5% more. At ff_hot_lowv RFIN falls by 30 mV and OUTP rises by 26 mV with the
+lower XMCG current.
+
+Rows before and after
+~~~~~~~~~~~~~~~~~~~~~
+
+=============================================  ===========  ===========  =========
+Figure                                         Before       After        Limit
+=============================================  ===========  ===========  =========
+ac gain at code 13, ss_cold                    17.20 dB     17.39 dB     >= 16 dB
+ac gain at code 13, ff_hot_lowv                16.66 dB     16.52 dB     >= 16 dB
+flatness, ss_cold and ff_hot_lowv              2.45, 1.54   2.44, 1.54   printed
+S11, ss_cold and ff_hot_lowv                   -13.2, -13.9 -13.2, -14.1 <= -9 dB
+NF, ss_hot                                     5.64 dB      5.62 dB      <= 6 dB
+NF, ff_hot_lowv                                5.945 dB     5.944 dB     <= 6 dB
+IIP3, ss_cold                                  -9.23 dBm    -9.48 dBm    >= -10 dBm
+tone gain, ss_cold                             16.87 dB     17.06 dB     >= 16 dB
+IIP3 and tone gain, ff_hot_lowv                -0.01, 16.59 -0.17, 16.44 as above
+power at tt                                    39.73 mW     40.73 mW     <= 42 mW
+start-up settling, worst (ss_cold)             0.651 us     0.651 us     <= 10 us
+=============================================  ===========  ===========  =========
+
+Start-up at the other corners stays under 0.09 us. IIP3 at ss_cold loses 0.25 dB to the 0.19 dB of gain
+that the higher XMCS current adds there, which is the price of NF at ff_hot_lowv. It now sits at the
+-9.5 dBm budget of the mismatch set without mismatch, so iip3_mismatch at ss_cold needs its own run on
+this balun.
+
+Runs
+----
+
+Every run is a ``signoff sim signoff/codgm3.toml`` bench with the DMGTR core extracted and every other
+block schematic. Before is commit 000c8a8 and after is commit 6e78d75.
+
+- ``bias --corner ss_cold -j 2``, 30 samples
+- ``ac --corner ss_cold,ff_hot_lowv``
+- ``noise --corner ss_hot,ff_hot_lowv``
+- ``twotone --corner ss_cold,ff_hot_lowv --samples 0``
+- ``power startup --corner tt`` and ``startup --corner ss_hot,ff_cold,ss_cold,ff_hot_lowv``
+- ``make dc`` (``python3 -m codgm3.dc``), with the balun DC deck of 6e78d75 and the lvt model names for
+  the run at 000c8a8
+
 Rows once missed and the attempts behind them
 =============================================
 

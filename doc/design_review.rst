@@ -10,7 +10,9 @@ replica DAC) by a reviewer who saw only the specification and that plan. Finding
 the review after the drawn core, A1 to A4 from ac runs of the sign-off's own decks with the inner nodes
 written out and D1 from a reviewer who read the specification, the plan and the netlists. The revision
 that answers them changed sizes and layout only, no block's architecture, so it had no review of its
-own. Each row names the failing case,
+own. Findings M1 and M2 came from the mismatch set at ss_cold and two clean-clone runs, M3 to M7 from a
+reviewer who read the specification, the plan's section on the bias distribution and the netlists, and
+worked the cases by hand with the kit's matching constants. Each row names the failing case,
 its severity, the fix that the plan or the design now carries, and the test or run that covers it with
 its result. Unless a row says otherwise, results are from the sign-off run of commit 2f4f353 (``.ci/run`` on a
 clean clone), whose RF figures equal those of the earlier runs on 797e926 and 43b1b34, with the DMGTR
@@ -288,7 +290,11 @@ core extracted from its drawn layout and the other blocks schematic.
      - Wider low-shunt wiring or shunts refitted on the RC extraction, until the RC figures lie within
        0.1 dB of the C-only ones. Not reached.
      - ``make core-rc`` on the redrawn core: range -1.12 dB and step error +0.22 dB at ss_hot, -1.27 and
-       +0.24 dB at ff_hot_lowv. Open as core-wiring-rc on signoff/pending.
+       +0.24 dB at ff_hot_lowv. A third attempt (4 um trunks, 1.2 um switch buses, commit bc3a9d4) gave
+       -1.08 and -1.23 dB for 0.04 to 0.06 dB of gain and was reverted. Of the change at ss_hot the
+       switches' contacts and diffusion take about 0.6 dB, the resistor heads, which the resistor model
+       already holds, 0.14 to 0.17 dB, and all metal 0.18 dB (design notes, wiring resistance). Open as
+       core-wiring-rc on signoff/pending.
    * - D1
      - Taking the gain trim off with a cold share in the auxiliary DAC leaves the auxiliary drains about
        0.04 V at the two-tone peaks at ss_cold.
@@ -297,3 +303,48 @@ core extracted from its drawn layout and the other blocks schematic.
        core, because the output capacitance then sets the band edge.
      - dmgtr bench at ss_cold with the trim in place: 6.11 dB at ss_cold and 5.29 dB at worst over the grid
        (make crossings, commit 354cbb1), met.
+   * - M1
+     - At ss_cold the mismatch set spread the tone gain from 15.37 to 17.53 dB and IIP3 from -10.02 to
+       -8.48 dBm, so one sample missed gain and another IIP3, while CI ran the set at tt only.
+     - blocks
+     - iip3_mismatch runs at tt and ss_cold, gain_mismatch holds 16 dB in every sample at ss_cold, and
+       every level of the bias distribution has a budget, held by rows on the bias bench.
+     - twotone over the set at ss_cold (commit 0d6d289): gain 16.63 dB and IIP3 -9.79 dBm at worst, sigma
+       0.087 and 0.18 dB, met. The bias bench prints every line and RF bias current over 30 samples.
+   * - M2
+     - The trim's 40 s CPU check failed on one machine and passed on another.
+     - costs trust
+     - The trim's budget is its count of accepted time points (22,632 at tt).
+     - tests/test_trim.py on the count alone; the seconds test and the trim-cpu row are gone.
+   * - M3
+     - XMCS cannot reach 1.5% within the power row with its 1.2 um2 twin.
+     - blocks
+     - XMCS budgeted at 3%. The twin XMB2 is six times wider at XMCS's L and density (7.2 um2).
+     - bias bench at ss_cold: XMCS 2.43% (6.67% before), met. Power 40.88 mW at tt, met.
+   * - M4
+     - The bias cell's lines carried 3.4 to 4.7% each, a term common to every block that block decks with
+       an ideal IB cannot see.
+     - blocks
+     - Core at L 6 and its PMOS mirror and outputs at L 14 at constant W/L, a 4 by 4 resistor array, sinks
+       from their own low gm/ID diode, and a start-up kick for the larger gates.
+     - bias bench at ss_cold: 0.37 to 0.40% on every line, met. Start-up 5.74 us at worst (ss_hot),
+       met; the planted start-up fault still fails at every corner.
+   * - M5
+     - The lvt PBIAS mirror gave 1.5 to 1.9% alone and set both XMCS and XMCG.
+     - blocks
+     - pfet_01v8 at L 2.4, W/L 300, PBIAS 0.42 V at ss_cold with XMN2 0.32 V above saturation.
+     - bias bench: 0.31 and 0.40% at ss_cold, met; make dc at ss_cold and ff_hot_lowv, every balun
+       device saturated.
+   * - M6
+     - The auxiliary current spread 0.4 to 0.8 LSB at the trimmed code at ss_cold.
+     - blocks
+     - Replica four times wider (128/0.25) with the DAC units, switches and cascode scaled; +0.12 mA at
+       code 31.
+     - bias bench: 0.18 and 0.20 LSB at code 11 at ss_cold, met; 0.14 and 0.12 LSB at code 7 at tt
+       (commit 6b50e3d). dmgtr bench over the set at ss_cold for its share of the IIP3 spread (design
+       notes).
+   * - M7
+     - Width added at a fixed current barely helps, because gm/ID rises with it.
+     - costs margin
+     - Fixed-current mirrors gain area at constant W/L; twins at constant density, paying in current.
+     - design notes, table of each current's sigma beside its gm/ID, area and cost, before and after.
