@@ -3873,6 +3873,14 @@ ss_cold to keep NF at ff_hot_lowv under its row, and the rest follows the trimme
 9 to 11 at the slow process with the new DAC and bias cell. The worst sample therefore misses the
 architecture's -9.5 dBm budget by 0.29 dB, while it holds the locked -10 dBm.
 
+The DMGTR bench over the same set at ss_cold (fixture with the bias cell, auxiliary code 11, commit
+0d6d289) shows where the remaining IIP3 spread sits. Seven of the ten samples finished before the run
+was stopped to give the machine to the clean-clone check. With the auxiliary pair on, the stage's IIP3
+spreads by 0.28 dB (sigma, -4.22 to -3.39 dBm), and with it off by 0.08 dB (-9.89 to -9.67 dBm). The
+auxiliary pair therefore takes nearly all of the stage's spread, about 0.27 dB of 0.28 dB in quadrature,
+which is its current's residual 0.18 to 0.20 LSB and the pair's own offset. The improvement spreads from
+5.67 to 6.28 dB.
+
 Trim budget
 -----------
 
