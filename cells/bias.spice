@@ -66,8 +66,9 @@ XMDAC IB_DAC VP VDD VDD sky130_fd_pr__pfet_01v8 w=224 l=14 nf=28 ad=33.64 as=33.
 XMCOPY VM VP VDD VDD sky130_fd_pr__pfet_01v8 w=224 l=14 nf=28 ad=33.64 as=33.64 pd=240.4 ps=240.4
 * gm/ID 5.5 at L 10, 43 uA, 0.14%; 1.3% narrower than 30 um, which keeps the sinks at their tt currents
 XMREF VM VM VSS VSS sky130_fd_pr__nfet_01v8 w=29.6 l=10 nf=4 ad=5.365 as=5.365 pd=38.45 ps=38.45
-* gm/ID 5.5 at L 10, 390 uA for the tail reference, 0.05%
-XMDMG IB_DMG VM VSS VSS sky130_fd_pr__nfet_01v8 w=270 l=10 nf=36 ad=40.24 as=40.24 pd=288.2 ps=288.2
+* gm/ID 5.5 at L 10, 387 uA for the tail reference, 0.05%. 0.8% under the old line's tt current, which
+* holds the DMGTR load drop under 0.5 V at the slow, hot, low-resistor crossing.
+XMDMG IB_DMG VM VSS VSS sky130_fd_pr__nfet_01v8 w=268 l=10 nf=36 ad=39.94 as=39.94 pd=286.2 ps=286.2
 * gm/ID 5.5 at L 10, 516 uA for the follower reference, 0.04%
 XMBUF IB_BUF VM VSS VSS sky130_fd_pr__nfet_01v8 w=360 l=10 nf=48 ad=53.29 as=53.29 pd=381.7 ps=381.7
 
