@@ -3881,6 +3881,17 @@ auxiliary pair therefore takes nearly all of the stage's spread, about 0.27 dB o
 which is its current's residual 0.18 to 0.20 LSB and the pair's own offset. The improvement spreads from
 5.67 to 6.28 dB.
 
+Load drop at the slow, hot crossing
+-----------------------------------
+
+The first clean-clone run with the new bias cell (commit 1afe546) missed crossing_drop: the DMGTR load
+drop at ss_hot with the resistors on their low side read 0.501 V against 0.5 V (0.497 V before). The
+long-L core runs its lines about 2% higher at ss_hot than the old one, and the tail follows IB_DMG. We
+took IB_DMG 0.8% down at every corner (XMDMG 268/10 instead of 270/10, commit 27d67d8). The tail current
+trades the drop against IIP3 at ss_cold, where less tail current leaves the main pair less overdrive:
+with XMDMG at 266/10 the drop was 0.494 V and IIP3 at ss_cold -9.63 dBm against -9.50 dBm (crossing
+and twotone benches, scratch runs), so we took the smaller step.
+
 Trim budget
 -----------
 
