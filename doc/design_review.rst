@@ -12,7 +12,9 @@ written out and D1 from a reviewer who read the specification, the plan and the 
 that answers them changed sizes and layout only, no block's architecture, so it had no review of its
 own. Findings M1 and M2 came from the mismatch set at ss_cold and two clean-clone runs, M3 to M7 from a
 reviewer who read the specification, the plan's section on the bias distribution and the netlists, and
-worked the cases by hand with the kit's matching constants. Each row names the failing case,
+worked the cases by hand with the kit's matching constants. Findings B1 and B2 came from a reviewer who
+had no part in the changed bias distribution and read the specification, the plan's section on it and
+the changed netlists, with operating-point mismatch decks of their own. Each row names the failing case,
 its severity, the fix that the plan or the design now carries, and the test or run that covers it with
 its result. Unless a row says otherwise, results are from the sign-off run of commit 2f4f353 (``.ci/run`` on a
 clean clone), whose RF figures equal those of the earlier runs on 797e926 and 43b1b34, with the DMGTR
@@ -348,3 +350,21 @@ core extracted from its drawn layout and the other blocks schematic.
      - costs margin
      - Fixed-current mirrors gain area at constant W/L; twins at constant density, paying in current.
      - design notes, table of each current's sigma beside its gm/ID, area and cost, before and after.
+   * - B1
+     - The tail and the OUTP follower source meet their 1.5% on the sign-off's seeds 1 to 30 (1.21% and
+       1.45% at ss_cold) but not on seeds 31 to 60 (1.60% and 1.52%); pooled over 60 they give 1.42% and
+       1.49%, and the OUTN source 1.54%. The draws follow the order of the devices in the netlist, so an
+       edit ahead of the core can turn the rows.
+     - costs margin
+     - Tail mirror at L 0.5 at the same W/L (XMB 180/0.5, the tail about 7% narrower than 3200/0.5 to
+       hold 7 mA at tt), which gave 0.82 and 0.84% on the schematic core at no current, at the price of
+       a redrawn core, twice the tail node capacitance (CMRR) and 0.06 V of XMDMG's margin at ss_cold.
+       Not done yet; open as tail-match-margin on signoff/pending.
+     - the reviewer's operating-point mismatch decks at ss_cold over seeds 31 to 60 (commit 3fed50a,
+       extracted core); the bias bench over seeds 1 to 30 in the sign-off run.
+   * - B2
+     - The bias cell's comments gave currents that hold at no corner (21, 43, 387 and 516 uA, against
+       25, 50, 445 and 600 uA at tt).
+     - comments
+     - Comments restated at tt (commit f22340b).
+     - operating points at tt and ss_cold.
