@@ -3810,7 +3810,10 @@ at tt and ss_cold. The trace reading and the LSB arithmetic have their own tests
      - 0.333
 
 Every row of the set is met except the OUTN follower's source, 1.63% against 1.5% (the OUTP source
-gives 1.45%). The subsections below give each block's changes and the runs behind them.
+gives 1.45%). The tail and the OUTP source hold their rows on these 30 seeds only: a reviewer's
+operating-point decks over seeds 31 to 60 gave 1.60% and 1.52% (design review B1), so both stay
+marked on signoff/pending as tail-match-margin. The subsections below give each block's changes and the
+runs behind them.
 
 Tail and followers
 ------------------
