@@ -108,7 +108,7 @@ corners: gdec core extracted
 
 mc: gdec core extracted
 	mkdir -p runs
-	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 10 -j $(JOBS) --out build/signoff/mc \
+	$(SIGNOFF) sim $(CONFIG) twotone bias --corner tt,ss_cold -j $(JOBS) --out build/signoff/mc \
 		2>&1 | tee runs/mc.txt
 
 # The whole chain's shortest benches once over the 24-point grid, outside CI
