@@ -15,12 +15,11 @@ Chain
 The chain is balun, DMGTR stage, output buffer. One constant-gm reference feeds every block, and the
 auxiliary DAC sets the auxiliary gates. The gain lines come from the decoder's standard cells.
 
-The sign-off run of the whole configuration (``.ci/run`` on a clean clone of commit 5d9f4a3 with an
+The sign-off run of the whole configuration (``.ci/run`` on a clean clone of commit 27d67d8 with an
 empty HOME, ``signoff run signoff/codgm3.toml``) gave the following. The DMGTR core is the C-only
 extraction of the drawn cell with its fingers merged, and every other block is its schematic. Gain is
 the lowest over 470 to 670 MHz at code 13, NF the highest over the band, IIP3 the worst side of the
-worse tone pair. The table was read from the run's logs before the run had finished; a cell marked "not
-run" had not yet been written then.
+worse tone pair.
 
 .. list-table:: Whole amplifier by corner (signoff run, DMGTR core extracted)
    :header-rows: 1
@@ -33,94 +32,95 @@ run" had not yet been written then.
      - ss_cold
      - ff_hot_lowv
    * - gain at code 13, lowest over the band (ac, dB)
-     - 18.35
-     - 17.55
-     - 18.82
-     - 17.11
-     - 16.54
+     - 17.98
+     - 17.75
+     - 17.96
+     - 17.07
+     - 16.61
    * - flatness at code 13 (ac, dB)
      - 1.92
-     - 2.55
-     - 1.39
+     - 2.54
+     - 1.41
      - 2.45
-     - 1.55
+     - 1.54
    * - balun gain at 670 MHz in the chain (ac, dB)
-     - 17.13
-     - 16.74
-     - 17.50
-     - 16.32
-     - 16.35
+     - 16.78
+     - 16.75
+     - 16.77
+     - 16.24
+     - 16.26
    * - tone gain, twotone (dB)
-     - 18.25
-     - 17.50
-     - 18.65
-     - 16.76
-     - 16.44
+     - 17.90
+     - 17.74
+     - 17.80
+     - 16.74
+     - 16.54
    * - IIP3, worst pair and side (twotone, dBm)
-     - -2.90
-     - -3.06
-     - -3.19
-     - -9.04
-     - -0.92
+     - -3.07
+     - -2.58
+     - -3.54
+     - -9.56
+     - -0.10
    * - DMGTR improvement (dmgtr, dB)
-     - 11.36
-     - 10.68
-     - not run
-     - not run
-     - not run
+     - 12.37
+     - 8.10
+     - 9.95
+     - 6.11
+     - 13.09
    * - NF, highest over the band (noise, dB)
-     - 4.73
-     - 5.57
-     - 4.03
-     - 4.20
-     - 5.82
+     - 4.82
+     - 5.56
+     - 4.18
+     - 4.22
+     - 5.83
    * - S11, highest (ac, dB)
      - -14.1
-     - -12.8
-     - -12.9
-     - -13.2
+     - -12.7
      - -13.9
+     - -13.1
+     - -14.1
    * - range (steps, dB)
-     - 27.08
-     - 25.50
-     - 27.78
-     - 27.17
-     - 24.91
+     - 27.12
+     - 25.57
+     - 27.83
+     - 27.20
+     - 24.90
    * - step error (steps, dB)
-     - 0.178
-     - 0.270
-     - 0.400
-     - 0.207
-     - 0.323
+     - 0.18
+     - 0.26
+     - 0.41
+     - 0.21
+     - 0.33
    * - CMRR, auxiliary pair on (ac, dB)
-     - 9.7
-     - 8.7
-     - 10.4
-     - 9.1
-     - 9.3
+     - 9.6
+     - 8.4
+     - 10.3
+     - 8.8
+     - 9.2
    * - CMRR, auxiliary pair off (ac, dB)
-     - 13.2
-     - 12.6
-     - 13.3
-     - 13.5
-     - 11.6
+     - 13.6
+     - 13.1
+     - 13.8
+     - 14.0
+     - 12.2
    * - trimmed auxiliary code (twotone)
-     - 6
-     - 9
-     - 4
-     - 9
-     - 4
+     - 7
+     - 11
+     - 5
+     - 11
+     - 5
 
-Power at tt, code 13 and auxiliary code 31 is 38.6 mW. Over the ten mismatch samples at tt the IIP3 is
--4.04 dBm at worst. Mu is 1.009 at its lowest (ss_cold), and start-up settles within 0.38 us (ss_cold).
+Power at tt, code 13 and auxiliary code 31 is 40.77 mW. Over the ten mismatch samples the IIP3 is
+-3.34 dBm at worst at tt and -9.86 dBm at ss_cold, and the tone gain 16.59 dB at worst at ss_cold. Mu is
+1.009 at its lowest (ss_cold), and start-up settles within 5.74 us (ss_hot).
 
-Every binding row holds at all five corners on the extracted core. The rows gain_max, function and nf,
-missed on the first drawn core, are met after the revision after the drawn core (see that section), with
-the lowest gain 16.54 dB and the highest NF 5.82 dB at ff_hot_lowv. IIP3 has 0.96 dB of margin at ss_cold.
+Every binding row holds at all five corners on the extracted core, with the lowest gain 16.61 dB and the
+highest NF 5.83 dB at ff_hot_lowv. IIP3 has 0.43 dB of margin at ss_cold without mismatch and 0.14 dB in
+the worst sample of the set.
 
 CMRR is the DMGTR stage's differential gain over its common-mode gain at 570 MHz, with the trimmed code
-and with the auxiliary pair off. It stays within 2.3 to 4.0 dB of the plain stage at every corner, inside
-the 5 dB budget. The plain stage itself reaches only 11.5 to 13.3 dB, because the extracted tail node
+and with the auxiliary pair off. It stays within 3.0 to 5.2 dB of the plain stage at every corner, and
+misses the 5 dB budget by 0.2 dB at ss_cold. The plain stage itself reaches only 12.2 to 14.0 dB, because the extracted tail node
 carries about 0.67 pF (RV3).
 
 Mu stays above 1 at every corner and both codes. Its minimum lies at 10 GHz, where both ports are nearly

@@ -22,47 +22,62 @@ auxiliary device, its drain held at the output level, holds the auxiliary gates 
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 5d9f4a3 with an empty HOME (`signoff run` on
+Figures from `.ci/run` on a clean clone of commit 27d67d8 with an empty HOME (`signoff run` on
 signoff/codgm3.toml and signoff/dmgtr.toml). The DMGTR core is the C-only extraction of the drawn cell
 (`make core`, `make extracted`) in every bench, and every other block is its schematic with junction
 areas and estimated wire capacitors. No figure of this table comes from the model. "Worst" is the worst
 of the five corners (tt, ss_hot, ff_cold, ss_cold and ff_hot_lowv, the last being ff, 1.62 V, 105 C with
-low passives). Rows marked as from the earlier run (2f4f353) were not read again from this one.
+low passives). The mismatch sets use fixed seeds: 10 samples of the twotone bench at tt and ss_cold, 30
+of the bias bench at ss_cold (and at tt for the auxiliary current).
 
 | Figure | Typical target | tt | Worst | Limit | Status |
 |---|---|---|---|---|---|
-| gain at code 13, lowest over 470-670 MHz (ac, extracted core) | 19 dB | 18.35 dB | 16.54 dB (ff_hot_lowv) | >= 16 dB | met |
-| flatness at code 13, 470-670 MHz (ac, extracted core) | 2 dB | 1.92 dB | 2.55 dB (ss_hot) | no row | printed |
-| balun gain at 670 MHz in the chain (ac, extracted core) | | 17.13 dB | 16.32 dB (ss_cold) | no row | printed |
-| tone gain in the two-tone run (twotone, extracted core) | | 18.25 dB | 16.44 dB (ff_hot_lowv) | >= 16 dB | met |
-| IIP3 at code 13, worst pair and side (twotone, extracted core) | -5.6 dBm | -2.90 dBm | -9.04 dBm (ss_cold) | >= -10 dBm | met |
-| IIP3 over 10 mismatch samples at tt (twotone, extracted core) | | -4.04 dBm worst | | >= -10 dBm | met |
-| DMGTR improvement over auxiliary off (dmgtr, extracted core) | 5 dB | 11.36 dB | 6.11 dB (ss_cold, make crossings) | >= 4 dB | met, also as iip3_improvement_core of the drawn core |
-| NF at code 13, highest over the band (noise, extracted core) | 4.5 dB | 4.73 dB | 5.82 dB (ff_hot_lowv) | <= 6 dB | met |
-| S11, highest over the band and codes (ac, extracted core) | -12 dB | -14.1 dB | -12.8 dB (ss_hot) | <= -9 dB | met |
-| gain range at 570 MHz (steps, extracted core) | 26 dB | 27.08 dB | 24.91 dB (ff_hot_lowv) | >= 24 dB | met |
-| step error at 570 MHz (steps, extracted core) | 0.25 dB | 0.18 dB | 0.40 dB (ff_cold) | <= 0.5 dB | met |
-| power at code 13, auxiliary code 31 (power, extracted core) | 35 mW | 38.6 mW | tt only | <= 42 mW | met |
-| start-up settling, 1 us and 10 ms ramps (startup, extracted core) | | 0.0075 us | 0.38 us (ss_cold) | <= 10 us | met |
-| lowest mu, 10 MHz to 10 GHz, codes 0 and 13 (stability, extracted core) | | 1.011 | 1.009 (ss_cold) | >= 1 | met |
-| adjacent auxiliary codes with 6 dB improvement (trim, extracted core, earlier run 2f4f353) | 4 | 10 | tt only | >= 4 (stretch) | met |
+| gain at code 13, lowest over 470-670 MHz (ac, extracted core) | 19 dB | 17.98 dB | 16.61 dB (ff_hot_lowv) | >= 16 dB | met |
+| flatness at code 13, 470-670 MHz (ac, extracted core) | 2 dB | 1.92 dB | 2.54 dB (ss_hot) | no row | printed |
+| balun gain at 670 MHz in the chain (ac, extracted core) | | 16.78 dB | 16.24 dB (ss_cold) | no row | printed |
+| tone gain in the two-tone run (twotone, extracted core) | | 17.90 dB | 16.54 dB (ff_hot_lowv) | >= 16 dB | met |
+| tone gain over the mismatch set at ss_cold (twotone, extracted core) | | | 16.59 dB, sigma 0.088 dB | >= 16 dB | met |
+| IIP3 at code 13, worst pair and side (twotone, extracted core) | -5.6 dBm | -3.07 dBm | -9.57 dBm (ss_cold) | >= -10 dBm | met |
+| IIP3 over the mismatch set (twotone, extracted core) | | -3.34 dBm worst | -9.86 dBm (ss_cold), sigma 0.18 dB | >= -10 dBm | met |
+| DMGTR improvement over auxiliary off (dmgtr, extracted core) | 5 dB | 12.37 dB | 6.11 dB (ss_cold) | >= 4 dB | met, also as iip3_improvement_core of the drawn core |
+| NF at code 13, highest over the band (noise, extracted core) | 4.5 dB | 4.82 dB | 5.83 dB (ff_hot_lowv) | <= 6 dB | met |
+| S11, highest over the band and codes (ac, extracted core) | -12 dB | -14.1 dB | -12.7 dB (ss_hot) | <= -9 dB | met |
+| gain range at 570 MHz (steps, extracted core) | 26 dB | 27.12 dB | 24.90 dB (ff_hot_lowv) | >= 24 dB | met |
+| step error at 570 MHz (steps, extracted core) | 0.25 dB | 0.18 dB | 0.41 dB (ff_cold) | <= 0.5 dB | met |
+| power at code 13, auxiliary code 31 (power, extracted core) | 35 mW | 40.77 mW | tt only | <= 42 mW | met |
+| start-up settling, 1 us and 10 ms ramps (startup, extracted core) | | 3.05 us | 5.74 us (ss_hot) | <= 10 us | met |
+| lowest mu, 10 MHz to 10 GHz, codes 0 and 13 (stability, extracted core) | | 1.010 | 1.009 (ss_cold) | >= 1 | met |
+| adjacent auxiliary codes with 6 dB improvement (trim, extracted core) | 4 | 27 | tt only | >= 4 (stretch) | met |
+| DMGTR load drop and switch drive, slow transistors with low resistors (crossing) | | | 0.498 V and 1.12 V (ss_hot) | <= 0.5 V, >= 1.1 V | met |
+| IB lines of the bias cell, sigma over mean (bias, 30 samples at ss_cold) | | | 0.37 to 0.40% | <= 0.5% | met |
+| the balun's bias mirror stages, sigma over mean (bias, ss_cold) | | | 0.31 to 0.40% | <= 0.5% | met |
+| XMCS and XMCG currents, sigma over mean (bias, ss_cold) | | | 2.43% and 1.05% | <= 3% and 1.5% | met |
+| DMGTR tail current, sigma over mean (bias, ss_cold) | | | 1.21% | <= 1.5% | met |
+| follower sources, OUTP and OUTN, sigma over mean (bias, ss_cold) | | | 1.45% and 1.63% | <= 1.5% | OUTN missed, pending |
+| auxiliary current at the trimmed code, sigma (bias, tt and ss_cold) | | 0.105 LSB (code 7) | 0.196 LSB (ss_cold, code 11) | <= 0.333 LSB | met |
 | DRC and LVS of the drawn core (signoff/dmgtr.toml) | | | | zero errors, match | met |
-| CMRR of the DMGTR stage at 570 MHz, on and off (ac, extracted core) | within 5 dB | 9.7 and 13.2 dB | 8.7 (ss_hot) and 11.6 dB (ff_hot_lowv) | no row | printed |
-| trimmed auxiliary code (twotone, extracted core) | 4 to 27 | 6 | 4 to 9 | | |
+| CMRR of the DMGTR stage at 570 MHz, on and off (ac, extracted core) | within 5 dB | 9.6 and 13.6 dB | 8.4 (ss_hot) and 12.2 dB (ff_hot_lowv) | no row | printed |
+| trimmed auxiliary code (twotone, extracted core) | 4 to 27 | 7 | 5 to 11 | | |
 
 The same chain over the 24-point grid of process, supply ends, temperature ends and passive extremes
-(`make crossings`, DMGTR core extracted, commit 354cbb1) met every row at every point, with 16.54 dB of gain, 5.82 dB of NF and -9.22 dBm of IIP3 at worst. It misses the revision's budgets of flatness, gain and NF at some points. Its table is in runs/crossings and in
-doc/design_notes.rst, which also records the attempts behind every missed row and budget.
+(`make crossings`, DMGTR core extracted, commit 354cbb1) met every row at every point, with 16.54 dB of
+gain, 5.82 dB of NF and -9.22 dBm of IIP3 at worst. That run predates the matched bias distribution,
+which moved the balun's levels by up to 30 mV at ff_hot_lowv, and the grid has not been run again since.
+Its table is in runs/crossings and in doc/design_notes.rst, which also records the attempts behind every
+missed row and budget.
 Plots of the gain by code, the gain over the band and the improvement by auxiliary code at tt are in
 doc/plots (`make plots`, from the sign-off run's ngspice output), beside a picture of the drawn core
 (`make core-plot`).
 
 The steps bench on Magic's RC extraction of the drawn core (`make core-rc`, outside CI) gives a range of
 24.34 dB and a step error of 0.501 dB at ss_hot, against 25.45 and 0.282 dB on the C-only extraction
-that the sign-off uses, and 23.66 and 0.557 dB at ff_hot_lowv against 24.93 and 0.322 dB
-(runs/core_rc.txt, runs/core_rc_ff_hot_lowv.txt). The low shunts see about a quarter of their own
-resistance again in the extracted wiring, so step error would miss at both corners on the RC extraction.
-signoff/pending keeps it as core-wiring-rc.
+that the sign-off uses, and 23.66 and 0.557 dB at ff_hot_lowv against 24.93 and 0.322 dB. A third
+attempt with wider trunks and switch buses took only 0.03 to 0.04 dB off that change for 0.04 to 0.06 dB
+of gain and was reverted (runs/core_rc.txt and runs/core_rc_ff_hot_lowv.txt hold its runs). Most of
+the change sits in the shunt switches' own source and drain contacts and diffusion (about 0.6 dB of the
+1.12 dB at ss_hot), which the transistor model does not hold, and only 0.18 dB in the metal; the rest is
+the resistor heads, which the resistor model already holds. signoff/pending keeps it as core-wiring-rc
+with the next step, more contacted width on the low shunts' switches.
 
 The datasheet, doc/datasheet.rst (`make datasheet`), gives every figure with its minimum, typical and
 maximum over the five corners and its source, the pinout, the control interface, and the main curves. It
@@ -77,20 +92,20 @@ stage. It carries each block's cubic, the tone pair's beat on the common mode th
 stage put out, and the common-mode to differential mixing of the stage and the buffer, with their
 phases. The model bench compares it with its own whole-chain two-tone at code 13. All four planted faults
 of the specification are caught in the same `.ci/run`: `bias_startup_open` and `obuf_body_to_supply` in
-the circuits (the second moves the model's buffer figures and fails function_typ), `core_missing_via`
+the circuits (the second moves the model's buffer figures and fails function), `core_missing_via`
 in the layout, and `gdec_off_by_one`, `ctrl_level_strobe` and `ctrl_aux_no_reset` in the logic.
 
 | Figure | tt | Worst | Limit | Status |
 |---|---|---|---|---|
-| model IIP3 at code 13 less the transistors', magnitude (model, extracted core) | 1.10 dB | 1.10 dB (tt), 0.52 dB at best (ss_hot) | <= 2 dB | met |
-| lowest IIP3 over every gain code (model) | -1.48 dBm | -7.11 dBm (ss_cold) | >= -10 dBm (stretch) | met |
+| model IIP3 at code 13 less the transistors', magnitude (model, extracted core) | 1.11 dB | 1.26 dB (ss_cold), 0.51 dB at best (ff_hot_lowv) | <= 2 dB | met |
+| lowest IIP3 over every gain code (model) | -2.08 dBm | -8.24 dBm (ss_cold) | >= -10 dBm (stretch) | met |
 | logic bench failures, RTL and cells (logic) | 0 | | 0 | met |
 | unknown outputs in the reset test (logic) | 0 | | 0 | met |
 | routing and antenna violations (flow) | 0 | | 0 | met |
 | worst setup slack, slow and fast with 5% derate (flow) | 14.14 ns | | >= 0 | met |
 | worst hold slack, slow and fast with 5% derate (flow) | 0.10 ns | | >= 0 | met |
-| gain step 12 to 13 through the registers (ctrlpath, extracted core) | 2.10 dB | tt only | 1.5 to 2.5 dB | met |
-| strobe to output settled within 0.2 dB (ctrlpath, extracted core) | 59.7 ns | tt only | <= 100 ns | met |
+| gain step 12 to 13 through the registers (ctrlpath, extracted core) | 2.17 dB | tt only | 1.5 to 2.5 dB | met |
+| strobe to output settled within 0.2 dB (ctrlpath, extracted core) | 59.8 ns | tt only | <= 100 ns | met |
 
 ## Control interface
 
@@ -136,7 +151,7 @@ The auxiliary code is chosen once per process corner at 27 C and 1.8 V (`codgm3/
 | rtl/ | the control registers codgm3_ctrl, the gain decoder gdec and the block of both, in SystemVerilog, with their Yosys scripts |
 | flow/ | the ORFS sky130hd configuration and constraints of the control logic |
 | top/ | codgm3.spice, which connects the blocks |
-| benches/ | the sign-off benches, their fixtures and the operating-point decks |
+| benches/ | the sign-off benches (among them the bias bench of every bias current over the mismatch set), their fixtures and the operating-point decks |
 | codgm3/ | gm/ID tables, measurements, trim, cascade model, cell netlister, DC tables, grid runs, finger merging, plots and the datasheet generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, the model, the trim, the grid table, the netlister, the datasheet generator and the finger merging; planted faults |
