@@ -3150,6 +3150,11 @@ followed the transistors within 0.05 dB and no row failed, because the boost sou
 followers' current. At a hundredth of the width the fingers fall below the kit's smallest width and
 ngspice stops, which is no test.
 
+With the matched bias distribution the fault is aimed at gain_max, the ac bench's gain at every corner,
+which it takes to 15.80 dB at ss_cold and 15.46 dB at ff_hot_lowv (ac bench on a patched copy, five
+corners). The ac bench takes about a minute a corner, where the twotone bench behind function took about
+3.5 minutes, and the fault reruns its row at every corner one after the other.
+
 
 Control registers and flow
 ==========================
