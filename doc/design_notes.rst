@@ -3151,7 +3151,8 @@ followers' current. At a hundredth of the width the fingers fall below the kit's
 ngspice stops, which is no test.
 
 With the matched bias distribution the fault is aimed at gain_max, the ac bench's gain at every corner,
-which it takes to 15.80 dB at ss_cold and 15.46 dB at ff_hot_lowv (ac bench on a patched copy, five
+which it takes to 15.80 dB at ss_cold and 15.46 dB at ff_hot_lowv (ac bench on a patched copy of commit
+1c5ddd5 with XMDMG at 266/10, five
 corners). The ac bench takes about a minute a corner, where the twotone bench behind function took about
 3.5 minutes, and the fault reruns its row at every corner one after the other.
 
