@@ -60,8 +60,10 @@ def load_configuration(path):
         if any(key not in corner for key in ("name", "process", "vdd", "temp")):
             raise DatasheetError(f"{path}: corner {corner.get('name', '?')} lacks a name, process, vdd or temp")
     for spec in specs:
-        if "at" in spec or "statistic" in spec:
-            raise DatasheetError(f"row {spec['name']}: 'at' and 'statistic' rows are not tabulated")
+        if "at" in spec:
+            raise DatasheetError(f"row {spec['name']}: 'at' rows are not tabulated")
+        if "statistic" in spec and "samples" not in spec:
+            raise DatasheetError(f"row {spec['name']}: a statistic without samples")
         if "min" not in spec and "max" not in spec:
             raise DatasheetError(f"row {spec['name']}: no limit")
     return {"corners": corners, "specs": specs, "cells": cells}
@@ -77,6 +79,9 @@ def typical_corner(corners):
 def expected_places(spec, corners):
     """Where the run must hold a value of the row: its corners, or its mismatch samples."""
     names = spec.get("corners")
+    if "statistic" in spec:
+        names = names or [typical_corner(corners)]
+        return [f"{name}, {spec['statistic']} of {spec['samples']} samples" for name in names]
     if "samples" in spec:
         names = names or [typical_corner(corners)]
         return [f"{name} sample {k}" for name in names for k in range(1, spec["samples"] + 1)]
@@ -279,7 +284,7 @@ def band_files(run, corners):
         gains, reflections = {}, {}
         for code in range(MAX_CODE + 1):
             path = pathlib.Path(run) / "spec" / "ac" / corner / f"ac_{code}.txt"
-            data = raw(path, 8, BAND_POINTS)
+            data = raw(path, 10, BAND_POINTS)
             frequencies = data[:, 0]
             gains[code] = 20 * np.log10(data[:, 1] / data[:, 3])
             reflections[code] = 20 * np.log10(np.hypot(data[:, 5], data[:, 7]))

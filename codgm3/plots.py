@@ -38,7 +38,7 @@ def gain_by_code(run, out):
 def gain_over_band(run, out):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for code in (0, 3, 6, 9, MAX_CODE):
-        data = measure.read_columns(run / f"ac_{code}.txt", 8)
+        data = measure.read_columns(run / f"ac_{code}.txt", 10)
         axis.plot(data[:, 0] / 1e6, 20 * np.log10(data[:, 1] / data[:, 3]), label=f"code {code}")
     axis.legend(fontsize=6, ncol=2)
     finish(figure, axis, "frequency (MHz)", "gain (dB)", out)

@@ -134,7 +134,7 @@ def write_case(root, values=None, cells=EXTRACTED, raw_files=True):
                     gain = GAIN[corner] - 2 * (13 - code) - np.linspace(-1, 0, 21)
                     reflection = 10 ** ((S11[corner] - np.linspace(1, 0, 21)) / 20)
                     rows = zip(frequencies, 10 ** (gain / 20) * 0.5, frequencies, np.full(21, 0.5), frequencies,
-                               reflection, frequencies, np.zeros(21))
+                               reflection, frequencies, np.zeros(21), frequencies, np.full(21, 0.4))
                     (folder / f"ac_{code}.txt").write_text("".join(
                         " ".join(f"{x:.10e}" for x in row) + "\n" for row in rows))
             elif bench == "noise":
@@ -309,3 +309,9 @@ def test_control_figures_come_from_the_run_when_it_has_the_rows():
     assert "sign-off run X" in text
     with pytest.raises(DatasheetError, match="ctrl_settle: no value at tt"):
         datasheet.substitutions({"ctrl_step": values["ctrl_step"]}, configuration, "sign-off run X")
+
+
+def test_statistic_row_is_judged_at_its_corner():
+    spec = {"name": "ib_bal_match", "statistic": "sigma/mean", "samples": 30, "corners": ["ss_cold"], "max": 0.005}
+    corners = [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}]
+    assert datasheet.expected_places(spec, corners) == ["ss_cold, sigma/mean of 30 samples"]

@@ -80,9 +80,11 @@ the resistor heads, which the resistor model already holds. signoff/pending keep
 with the next step, more contacted width on the low shunts' switches.
 
 The datasheet, doc/datasheet.rst (`make datasheet`), gives every figure with its minimum, typical and
-maximum over the five corners and its source, the pinout, the control interface, and the main curves. It
-was built from the sign-off run of 2f4f353 and has not yet been rebuilt for the redrawn core and the
-revised balun, so its figures are those of the earlier design; the table above supersedes them.
+maximum over the five corners and its source, the pinout, the control interface, and the main curves. Its
+characteristics and plots were rebuilt from the sign-off run of 27d67d8 above and the model filled at
+that commit, with the generator of the next commit, which reads the ac bench's balun column and tabulates
+the rows of the bias bench. The plots of doc/plots other than gm_id.png and dmgtr_core.png come from the
+same run (`make plots`).
 
 ## Model, logic and flow
 
