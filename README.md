@@ -28,7 +28,11 @@ signoff/codgm3.toml and signoff/dmgtr.toml). The DMGTR core is the C-only extrac
 areas and estimated wire capacitors. No figure of this table comes from the model. "Worst" is the worst
 of the five corners (tt, ss_hot, ff_cold, ss_cold and ff_hot_lowv, the last being ff, 1.62 V, 105 C with
 low passives). The mismatch sets use fixed seeds: 10 samples of the twotone bench at tt and ss_cold, 30
-of the bias bench at ss_cold (and at tt for the auxiliary current).
+of the bias bench at ss_cold (and at tt for the auxiliary current). That `.ci/run` took 52 minutes and
+247 CPU-minutes on 8 cores. After it, the planted buffer fault was aimed at gain_max (the ac bench) rather
+than function (the twotone bench), and the auxiliary rows at tt run 10 samples rather than 30, which
+together take out about 40 CPU-minutes by the run's own folders; the whole run is still over its
+200 CPU-minute budget, and signoff/pending keeps it as ci-time.
 
 | Figure | Typical target | tt | Worst | Limit | Status |
 |---|---|---|---|---|---|
@@ -82,8 +86,8 @@ with the next step, more contacted width on the low shunts' switches.
 The datasheet, doc/datasheet.rst (`make datasheet`), gives every figure with its minimum, typical and
 maximum over the five corners and its source, the pinout, the control interface, and the main curves. Its
 characteristics and plots were rebuilt from the sign-off run of 27d67d8 above and the model filled at
-that commit, with the generator of the next commit, which reads the ac bench's balun column and tabulates
-the rows of the bias bench. The plots of doc/plots other than gm_id.png and dmgtr_core.png come from the
+that commit, with the datasheet generator as it now stands, which reads the ac bench's balun column and
+tabulates the rows of the bias bench. The plots of doc/plots other than gm_id.png and dmgtr_core.png come from the
 same run (`make plots`).
 
 ## Model, logic and flow
