@@ -28,11 +28,12 @@ signoff/codgm3.toml and signoff/dmgtr.toml). The DMGTR core is the C-only extrac
 areas and estimated wire capacitors. No figure of this table comes from the model. "Worst" is the worst
 of the five corners (tt, ss_hot, ff_cold, ss_cold and ff_hot_lowv, the last being ff, 1.62 V, 105 C with
 low passives). The mismatch sets use fixed seeds: 10 samples of the twotone bench at tt and ss_cold, 30
-of the bias bench at ss_cold (and at tt for the auxiliary current). That `.ci/run` took 52 minutes and
+of the bias bench at ss_cold (and 10 at tt for the auxiliary current). That `.ci/run` took 52 minutes and
 247 CPU-minutes on 8 cores. After it, the planted buffer fault was aimed at gain_max (the ac bench) rather
-than function (the twotone bench), and the auxiliary rows at tt run 10 samples rather than 30, which
-together take out about 40 CPU-minutes by the run's own folders; the whole run is still over its
-200 CPU-minute budget, and signoff/pending keeps it as ci-time.
+than function (the twotone bench), and the auxiliary rows at tt run 10 samples rather than 30. A second
+`.ci/run` on a clean clone of f545d1d, whose circuits are those of 27d67d8, then took 29 minutes and
+182 CPU-minutes on 8 cores, with the same verdicts (codgm3 SIGNOFF OPEN with source_n_match open, dmgtr
+SIGNOFF PASS) and every planted fault caught.
 
 | Figure | Typical target | tt | Worst | Limit | Status |
 |---|---|---|---|---|---|
