@@ -39,7 +39,7 @@ XMPULL VAUX ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74
 
 * REPLICA DIODE
 * Two fifths of the auxiliary device, same L and finger. Its threshold mismatch against the pair sets
-* most of the auxiliary current's spread, about 0.2 LSB at code 9 at ss_cold.
+* most of the auxiliary current's spread, about 0.2 LSB at the trimmed code 11 at ss_cold.
 XMREP X VAUX VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=16 ad=19.72 as=19.72 pd=140.9 ps=140.9
 * Weak inversion at every code, holds the replica drain near the stage's output level
 XMCAS VAUX VC X VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61
