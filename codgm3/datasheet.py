@@ -605,6 +605,9 @@ def render(configuration, lines, values, sources, run_label, model_label, band_c
         "",
         corner_table(configuration["corners"]),
         characteristics(lines),
+        "Behind the balun, whose two outputs differ in impedance, the auxiliary pair improves the stage's IIP3 "
+        "much less than in this fixture, so the whole amplifier's IIP3 is the figure that holds in use.",
+        "",
     ]
     if unmeasured:
         text.append("Rows that this run did not measure: "

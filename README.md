@@ -44,7 +44,7 @@ SIGNOFF PASS) and every planted fault caught.
 | tone gain over the mismatch set at ss_cold (twotone, extracted core) | | | 16.59 dB, sigma 0.088 dB | >= 16 dB | met |
 | IIP3 at code 13, worst pair and side (twotone, extracted core) | -5.6 dBm | -3.07 dBm | -9.57 dBm (ss_cold) | >= -10 dBm | met |
 | IIP3 over the mismatch set (twotone, extracted core) | | -3.34 dBm worst | -9.86 dBm (ss_cold), sigma 0.18 dB | >= -10 dBm | met |
-| DMGTR improvement over auxiliary off (dmgtr, extracted core) | 5 dB | 12.37 dB | 6.11 dB (ss_cold) | >= 4 dB | met, also as iip3_improvement_core of the drawn core |
+| DMGTR improvement over auxiliary off, stage alone, balanced 50 ohm per side (dmgtr, extracted core) | 5 dB | 12.37 dB | 6.11 dB (ss_cold) | >= 4 dB | met, also as iip3_improvement_core of the drawn core |
 | NF at code 13, highest over the band (noise, extracted core) | 4.5 dB | 4.82 dB | 5.83 dB (ff_hot_lowv) | <= 6 dB | met |
 | S11, highest over the band and codes (ac, extracted core) | -12 dB | -14.1 dB | -12.7 dB (ss_hot) | <= -9 dB | met |
 | gain range at 570 MHz (steps, extracted core) | 26 dB | 27.12 dB | 24.90 dB (ff_hot_lowv) | >= 24 dB | met |
@@ -52,7 +52,7 @@ SIGNOFF PASS) and every planted fault caught.
 | power at code 13, auxiliary code 31 (power, extracted core) | 35 mW | 40.77 mW | tt only | <= 42 mW | met |
 | start-up settling, 1 us and 10 ms ramps (startup, extracted core) | | 3.05 us | 5.74 us (ss_hot) | <= 10 us | met |
 | lowest mu, 10 MHz to 10 GHz, codes 0 and 13 (stability, extracted core) | | 1.010 | 1.009 (ss_cold) | >= 1 | met |
-| adjacent auxiliary codes with 6 dB improvement (trim, extracted core) | 4 | 27 | tt only | >= 4 (stretch) | met |
+| adjacent auxiliary codes with 6 dB improvement, same drive (trim, extracted core) | 4 | 27 | tt only | >= 4 (stretch) | met |
 | DMGTR load drop and switch drive, slow transistors with low resistors (crossing) | | | 0.498 V and 1.12 V (ss_hot) | <= 0.5 V, >= 1.1 V | met |
 | IB lines of the bias cell, sigma over mean (bias, 30 samples at ss_cold) | | | 0.37 to 0.40% | <= 0.5% | met |
 | the balun's bias mirror stages, sigma over mean (bias, ss_cold) | | | 0.31 to 0.40% | <= 0.5% | met |
@@ -63,6 +63,9 @@ SIGNOFF PASS) and every planted fault caught.
 | DRC and LVS of the drawn core (signoff/dmgtr.toml) | | | | zero errors, match | met |
 | CMRR of the DMGTR stage at 570 MHz, on and off (ac, extracted core) | within 5 dB | 9.6 and 13.6 dB | 8.4 (ss_hot) and 12.2 dB (ff_hot_lowv) | no row | printed |
 | trimmed auxiliary code (twotone, extracted core) | 4 to 27 | 7 | 5 to 11 | | |
+
+Behind the balun, whose two outputs differ in impedance, the auxiliary pair improves the stage's IIP3 much
+less than in this fixture, so the whole amplifier's IIP3 is the figure that holds in use.
 
 The same chain over the 24-point grid of process, supply ends, temperature ends and passive extremes
 (`make crossings`, DMGTR core extracted, commit 354cbb1) met every row at every point, with 16.54 dB of
@@ -134,7 +137,9 @@ RF run.
 
 A new code takes effect two to three clock periods after LOAD rises, because the strobe passes the
 synchroniser and the edge detector first. The output amplitude then settles within 0.2 dB in under 2 ns,
-so the gain is settled at most about 62 ns after the strobe (59.7 ns in the ctrlpath run at tt).
+so the gain is settled at most about 62 ns after a strobe that changes the gain code alone (59.7 ns in the
+ctrlpath run at tt). After a new auxiliary code the amplitude settles over microseconds, so a trim step or
+a measurement waits that long.
 
 ## Pinout
 
@@ -148,6 +153,9 @@ so the gain is settled at most about 62 ns after the strobe (59.7 ns in the ctrl
 | A0 to A4 | input | auxiliary bias code, CMOS levels; 0 turns the auxiliary pair off |
 
 The auxiliary code is chosen once per process corner at 27 C and 1.8 V (`codgm3/trim.py`) and then held.
+It is the code with the highest IIP3 of the DMGTR stage alone in its fixture: 7 for typical, 11 for slow
+and 5 for fast transistors. A code chosen instead for the best IIP3 of the whole amplifier comes out higher
+at fast process, and with it the DMGTR improvement falls below 4 dB at fast, hot corners.
 
 ## Layout of the repository
 
