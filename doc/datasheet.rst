@@ -82,9 +82,10 @@ The control block codgm3_ctrl is placed in front of the code pins.
 
 The auxiliary code is chosen once per process corner at 27 C and 1.8 V (``codgm3/trim.py``) and is then
 held over supply and temperature.
-It is the code with the highest IIP3 of the DMGTR stage alone in its fixture: 7 for typical, 11 for
-slow and 5 for fast transistors. A code chosen instead for the best IIP3 of the whole amplifier comes
-out higher at fast process, and with it the DMGTR improvement falls below 4 dB at fast, hot corners.
+It is the code with the highest IIP3 of the DMGTR stage alone in its fixture, of the three with the lowest
+one-tone HD3 (at typical the two-tone scan of all 32 codes peaks at the same code): 7 for typical, 11 for
+slow and 5 for fast transistors. A code chosen instead for the best IIP3 of the whole amplifier comes out
+higher at fast process, and with it the DMGTR improvement falls below 4 dB at fast, hot corners.
 
 Control interface timing
 ========================

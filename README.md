@@ -153,9 +153,10 @@ a measurement waits that long.
 | A0 to A4 | input | auxiliary bias code, CMOS levels; 0 turns the auxiliary pair off |
 
 The auxiliary code is chosen once per process corner at 27 C and 1.8 V (`codgm3/trim.py`) and then held.
-It is the code with the highest IIP3 of the DMGTR stage alone in its fixture: 7 for typical, 11 for slow
-and 5 for fast transistors. A code chosen instead for the best IIP3 of the whole amplifier comes out higher
-at fast process, and with it the DMGTR improvement falls below 4 dB at fast, hot corners.
+It is the code with the highest IIP3 of the DMGTR stage alone in its fixture, of the three with the lowest
+one-tone HD3 (at typical the two-tone scan of all 32 codes peaks at the same code): 7 for typical, 11 for
+slow and 5 for fast transistors. A code chosen instead for the best IIP3 of the whole amplifier comes out
+higher at fast process, and with it the DMGTR improvement falls below 4 dB at fast, hot corners.
 
 ## Layout of the repository
 
