@@ -3908,6 +3908,22 @@ The trim's 40 s of CPU passed on one machine and failed on another (59 to 72 s),
 the machine rather than the design (M2). Its budget is now its count of accepted time points, 22,632 at
 tt (tests/test_trim.py), and the CPU-seconds test is gone. The trim still logs its CPU time.
 
+CI time
+-------
+
+The clean-clone ``.ci/run`` of f545d1d took 29 minutes and 182 CPU-minutes on 8 cores. Two later
+clean-clone runs with the same circuits and benches, of 7dc577c and 6535517 (empty HOME), took 70 and 77
+minutes and 457 and 503 CPU-minutes, with the same verdicts (codgm3 SIGNOFF OPEN with source_n_match
+open, faults 5 of 5, dmgtr SIGNOFF PASS) and, in the run of 6535517, the row figures of the README's table.
+The work was the same: in that run every trim accepted the same 22,632 time points and took 43 to 123 s
+of CPU, against 22 to 31 s in earlier sign-off runs (above), so the machine did the same work two to four
+times slower. The run stays inside the 120-minute cut-off but not inside the budget of about 200
+CPU-minutes, so ci-time is back on signoff/pending. That run trimmed 96 times (91 in the rows, every
+mismatch sample included, and 5 in the faults), 124 of its 503 CPU-minutes, although the code depends
+only on the process (the trim forces 27 C, 1.8 V and no mismatch) and came out 7, 11 or 5 every time. The
+next cut is to trim once per process and hand the code to the other benches. We have not made or
+measured that cut.
+
 Matching of the bias cell and the auxiliary DAC
 -----------------------------------------------
 

@@ -33,7 +33,13 @@ of the bias bench at ss_cold (and 10 at tt for the auxiliary current). That `.ci
 than function (the twotone bench), and the auxiliary rows at tt run 10 samples rather than 30. A second
 `.ci/run` on a clean clone of f545d1d, whose circuits are those of 27d67d8, then took 29 minutes and
 182 CPU-minutes on 8 cores, with the same verdicts (codgm3 SIGNOFF OPEN with source_n_match open, dmgtr
-SIGNOFF PASS) and every planted fault caught.
+SIGNOFF PASS) and every planted fault caught. A third `.ci/run`, on a clean clone of 6535517 with an empty
+HOME, whose circuits and benches are still those of f545d1d (the later commits change documents, the
+pending list, the limits' descriptions and one sentence of the datasheet generator), gave the same
+verdicts and the figures of this table's rows (the auxiliary current at tt, now over 10 samples, reads
+0.131 LSB). It took 77 minutes and 503 CPU-minutes on 8 cores: every trim in it took 43 to 123 s of CPU
+for the same 22,632 time points that took 22 to 31 s in earlier sign-off runs. That is over the CI budget
+of about 200 CPU-minutes, which signoff/pending keeps as ci-time.
 
 | Figure | Typical target | tt | Worst | Limit | Status |
 |---|---|---|---|---|---|
@@ -59,7 +65,7 @@ SIGNOFF PASS) and every planted fault caught.
 | XMCS and XMCG currents, sigma over mean (bias, ss_cold) | | | 2.43% and 1.05% | <= 3% and 1.5% | met |
 | DMGTR tail current, sigma over mean (bias, ss_cold) | | | 1.21% | <= 1.5% | met |
 | follower sources, OUTP and OUTN, sigma over mean (bias, ss_cold) | | | 1.45% and 1.63% | <= 1.5% | OUTN missed, pending |
-| auxiliary current at the trimmed code, sigma (bias, tt and ss_cold) | | 0.105 LSB (code 7) | 0.196 LSB (ss_cold, code 11) | <= 0.333 LSB | met |
+| auxiliary current at the trimmed code, sigma (bias, tt and ss_cold) | | 0.131 LSB (code 7, 10 samples, run of 6535517) | 0.196 LSB (ss_cold, code 11) | <= 0.333 LSB | met |
 | DRC and LVS of the drawn core (signoff/dmgtr.toml) | | | | zero errors, match | met |
 | CMRR of the DMGTR stage at 570 MHz, on and off (ac, extracted core) | within 5 dB | 9.6 and 13.6 dB | 8.4 (ss_hot) and 12.2 dB (ff_hot_lowv) | no row | printed |
 | trimmed auxiliary code (twotone, extracted core) | 4 to 27 | 7 | 5 to 11 | | |
